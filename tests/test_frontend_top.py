@@ -1,0 +1,31 @@
+# ============================================================================
+# test_frontend_top.py -- split-supply copy of the top for the bench
+# ============================================================================
+import pytest
+
+from wakefront import frontend
+from wakefront.waveform import WaveformError
+
+
+def test_every_instance_gets_its_own_supply():
+    subckt, ports, instances = frontend.split_top()
+    assert len(instances) == 14
+    assert all("vdd_" + name in ports for name in instances)
+    body = [line for line in subckt if line.lower().startswith("x")]
+    assert all(" VDD " not in f" {line} " for line in body)
+
+
+def test_top_with_a_stray_element_fails(tmp_path, monkeypatch):
+    top = tmp_path / "wakefront.spice"
+    top.write_text(".subckt wakefront A VDD VSS\nX1 A VDD VSS cell\nR1 A VSS 1k\n.ends\n")
+    monkeypatch.setattr(frontend, "TOP", top)
+    with pytest.raises(WaveformError, match="not an instance"):
+        frontend.split_top()
+
+
+def test_instance_without_supply_fails(tmp_path, monkeypatch):
+    top = tmp_path / "wakefront.spice"
+    top.write_text(".subckt wakefront A VDD VSS\nX1 A VSS cell\n.ends\n")
+    monkeypatch.setattr(frontend, "TOP", top)
+    with pytest.raises(WaveformError, match="no VDD"):
+        frontend.split_top()

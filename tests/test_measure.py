@@ -1,0 +1,160 @@
+# ============================================================================
+# test_measure.py -- front-end figures on tones of known answer
+# ============================================================================
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from conftest import tone_record
+from wakefront import FS_HZ, frontend, measure
+from wakefront.waveform import WaveformError, fit_baseband, fit_tones
+
+PERIOD = 1 / FS_HZ
+
+
+# ---------------------------------------------------------------- reflection
+def test_reflection_of_known_loads():
+    assert measure.reflection(100.0, 1.0) == pytest.approx(1 / 3)
+    assert measure.reflection(25.0, 1.0) == pytest.approx(-1 / 3)
+    assert measure.s11_db(50.0 * (1 + 0.1j), 1.0) == pytest.approx(
+        20 * math.log10(abs(0.05j / (1 + 0.05j))))
+
+
+def test_reflection_needs_inflowing_current():
+    # the current sensed the wrong way round turns a 100 ohm load into -100 ohm
+    assert abs(measure.reflection(100.0, -1.0)) == pytest.approx(3.0)
+
+
+def test_reflection_from_waveforms_of_a_known_port():
+    # 3fs + fs/64 across 75 - 20j ohm
+    frequency = 3 * FS_HZ + FS_HZ / 64
+    impedance = 75 - 20j
+    current = 1e-3 * cmath.exp(0.4j)
+    time, v = tone_record([frequency], [impedance * current], 64 * PERIOD)
+    _, i = tone_record([frequency], [current], 64 * PERIOD)
+    (voltage,) = fit_tones(time, v, [frequency], 0.0, 64 * PERIOD)
+    (flow,) = fit_tones(time, i, [frequency], 0.0, 64 * PERIOD)
+    expected = (impedance - 50) / (impedance + 50)
+    assert abs(measure.reflection(voltage, flow) - expected) < 1e-4
+
+
+# ---------------------------------------------------------------- gain and sidebands
+def test_gain_of_known_ratio():
+    assert measure.gain_db(0.1, 0.01) == pytest.approx(20.0)
+    assert measure.gain_db(0.05, 0.01) == pytest.approx(20 * math.log10(5))
+
+
+def test_gain_fails_on_nan():
+    with pytest.raises(WaveformError):
+        measure.gain_db(float("nan"), 0.01)
+
+
+def test_wanted_sideband_is_positive_offset():
+    # I = cos, Q = sin is the wanted response to 3fs + offset
+    wanted, image = measure.sidebands(1.0, -1j)
+    assert wanted == pytest.approx(1.0) and image == pytest.approx(0.0, abs=1e-12)
+
+
+def test_image_rejection_of_known_imbalance():
+    # 1 % amplitude and 1 degree of phase error in Q
+    error = 1.01 * cmath.exp(1j * math.radians(1.0))
+    expected = 20 * math.log10(abs(1 + error) / abs(1 - error))
+    assert measure.image_rejection_db(1.0, -1j * error) == pytest.approx(expected)
+    assert 39 < expected < 42
+
+
+def test_image_rejection_catches_swapped_q():
+    assert measure.image_rejection_db(1.0, +1j * 1.01) < -40
+
+
+# ---------------------------------------------------------------- picked worst, both orders
+def test_fs_rejection_takes_worse_of_i_and_q():
+    assert measure.fs_rejection_db((20.0, 21.0), (-10.0, -2.0)) == pytest.approx(23.0)
+    assert measure.fs_rejection_db((21.0, 20.0), (-2.0, -10.0)) == pytest.approx(23.0)
+
+
+def test_bandwidth_drop_takes_worse_of_i_and_q():
+    assert measure.bandwidth_drop_db((25.0, 25.2), (24.0, 22.2)) == pytest.approx(3.0)
+    assert measure.bandwidth_drop_db((25.2, 25.0), (22.2, 24.0)) == pytest.approx(3.0)
+
+
+# ---------------------------------------------------------------- power
+def test_power_of_constant_current():
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    current = np.full_like(time, -2e-3)
+    assert measure.supply_power_mw(time, current, 1.8, 2 * PERIOD, 6 * PERIOD, PERIOD) == pytest.approx(3.6)
+
+
+def test_power_of_pulsed_current_counts_whole_periods():
+    time = np.linspace(0, 8 * PERIOD, 80001)
+    current = -4e-3 * ((time / PERIOD) % 1 < 0.25)
+    assert measure.supply_power_mw(time, current, 1.8, PERIOD, 5 * PERIOD, PERIOD) == pytest.approx(1.8, rel=1e-3)
+
+
+def test_power_rejects_partial_period():
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    with pytest.raises(WaveformError):
+        measure.supply_power_mw(time, np.zeros_like(time), 1.8, 0.0, 2.5 * PERIOD, PERIOD)
+
+
+# ---------------------------------------------------------------- whole trimmed record
+def synthetic_outputs(h5_offset, h5_amplitude=0.3, q_error=1.0):
+    """I and Q for 3fs tones at the bench offsets and a 5fs tone at -h5_offset."""
+    offsets = [frontend.OFFSET_LOW, frontend.OFFSET_MAIN, frontend.OFFSET_HIGH]
+    amplitudes = [1.0, 0.98, 0.8]
+    stop = 256 * PERIOD
+    frequencies, i_phasors, q_phasors = [], [], []
+    for offset, amplitude in zip(offsets, amplitudes):
+        frequencies.append(offset)
+        i_phasors.append(amplitude)
+        q_phasors.append(-1j * amplitude * q_error)
+    # the 5fs tone appears at -offset in I + jQ: I = cos, Q = -sin
+    frequencies.append(h5_offset)
+    i_phasors.append(h5_amplitude)
+    q_phasors.append(1j * h5_amplitude)
+    time, in_phase = tone_record(frequencies, i_phasors, stop, step=200e-12)
+    _, quadrature = tone_record(frequencies, q_phasors, stop, step=200e-12)
+    return time, in_phase, quadrature, offsets, amplitudes
+
+
+def measure_outputs(time, in_phase, quadrature, offsets, h5_offset):
+    stop = 256 * PERIOD
+    fit_offsets = list(dict.fromkeys(offsets + [h5_offset]))
+    i_fit = fit_baseband(time, in_phase, fit_offsets, 0.0, stop)
+    q_fit = fit_baseband(time, quadrature, fit_offsets, 0.0, stop)
+    return fit_offsets, i_fit, q_fit
+
+
+def test_bench_offsets_keep_5fs_off_every_3fs_bin():
+    for offset in (frontend.OFFSET_LOW, frontend.OFFSET_MAIN, frontend.OFFSET_HIGH):
+        assert abs(frontend.OFFSET_H5 - offset) > FS_HZ / 512
+
+
+def test_trimmed_record_gives_known_figures():
+    time, i_sig, q_sig, offsets, amplitudes = synthetic_outputs(frontend.OFFSET_H5)
+    fit_offsets, i_fit, q_fit = measure_outputs(time, i_sig, q_sig, offsets, frontend.OFFSET_H5)
+    port = 0.01
+    gains = [(measure.gain_db(i_fit[k], port), measure.gain_db(q_fit[k], port)) for k in range(3)]
+    assert gains[1][0] == pytest.approx(20 * math.log10(0.98 / port), abs=1e-3)
+    assert gains[1][1] == pytest.approx(gains[1][0], abs=1e-3)
+    assert measure.bandwidth_drop_db(gains[0], gains[2]) == pytest.approx(-20 * math.log10(0.8), abs=1e-3)
+    assert min(measure.image_rejection_db(i_fit[k], q_fit[k]) for k in range(3)) > 60
+    h5 = measure.h5_relative_db(i_fit[3], q_fit[3], port, i_fit[1], q_fit[1], port)
+    assert h5 == pytest.approx(20 * math.log10(0.3 / 0.98), abs=1e-3)
+
+
+def test_5fs_tone_on_the_image_bin_spoils_the_reading():
+    # placed at -fs/64, the 5fs response reads as a huge image of the main tone
+    time, i_sig, q_sig, offsets, _ = synthetic_outputs(frontend.OFFSET_MAIN)
+    fit_offsets, i_fit, q_fit = measure_outputs(time, i_sig, q_sig, offsets, frontend.OFFSET_MAIN)
+    assert measure.image_rejection_db(i_fit[1], q_fit[1]) < 20
+    assert abs(measure.gain_db(i_fit[1], 0.01) - 20 * math.log10(0.98 / 0.01)) > 1
+
+
+def test_q_gain_twice_i_is_seen():
+    time, i_sig, q_sig, offsets, _ = synthetic_outputs(frontend.OFFSET_H5, q_error=2.0)
+    fit_offsets, i_fit, q_fit = measure_outputs(time, i_sig, q_sig, offsets, frontend.OFFSET_H5)
+    assert measure.gain_db(q_fit[1], 0.01) - measure.gain_db(i_fit[1], 0.01) == pytest.approx(6.02, abs=0.01)
+    assert measure.image_rejection_db(i_fit[1], q_fit[1]) == pytest.approx(20 * math.log10(3), abs=0.01)
