@@ -45,8 +45,10 @@ def resistance(lines, code, vdd=1.8):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "rf.sp"
         path.write_text("\n".join(deck) + "\n")
-        output = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
-                                text=True, check=True, cwd=folder).stdout
+        Path(folder, ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        output = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                                check=True, cwd=folder, env=environment).stdout
     match = re.search(r"0\.01/i\(vin\)\s*=\s*([-+0-9.eE]+)", output)
     if not match:
         raise SystemExit(f"code {code}: no resistance in ngspice output")

@@ -36,6 +36,9 @@ OFFSET_MAIN = FS_HZ / 64
 OFFSET_HIGH = 9 * FS_HZ / 256
 OFFSET_H5   = 5 * FS_HZ / 256    # lands at -5fs/256, on no 3fs tone or image
 
+# the kit's ngspice settings, one thread a run
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set num_threads=1"]
+
 SAVED = ["v(ant)", "i(vsense)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
 
 
@@ -167,9 +170,9 @@ def write_deck(run, folder, vdd, header, netlist):
 def start(run, base, vdd, header, netlist):
     folder = base / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     deck, saved = write_deck(run, folder, vdd, header, netlist)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     log = (folder / f"{run.name}.log").open("w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=environment)

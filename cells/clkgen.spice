@@ -1,0 +1,178 @@
+* ==========================================================================
+* clkgen.spice -- 4fs clock buffers, divide-by-four ring, window decode
+* ==========================================================================
+
+.subckt clkgen CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 VDD VSS
+
+* ---- input buffers ----
+* Two identical four-stage chains, CLKP to CK and CLKN to CKB
+* stage 1: light load on the 50 ohm source
+XMPP1     clkp1      CLKP       VDD        VDD  sky130_fd_pr__pfet_01v8  w=0.8  l=0.15 nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18
+XMNP1     clkp1      CLKP       VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMPN1     clkn1      CLKN       VDD        VDD  sky130_fd_pr__pfet_01v8  w=0.8  l=0.15 nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18
+XMNN1     clkn1      CLKN       VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
+* stage 2: drives stage 3 and a cross pair
+XMPP2     clkp2      clkp1      VDD        VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMNP2     clkp2      clkp1      VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.2  l=0.15 nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98
+XMPN2     clkn2      clkn1      VDD        VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMNN2     clkn2      clkn1      VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.2  l=0.15 nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98
+* stage 3: drives the final stage and two TSPC clocks
+XMPP3     clkp3      clkp2      VDD        VDD  sky130_fd_pr__pfet_01v8  w=6    l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMNP3     clkp3      clkp2      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMPN3     clkn3      clkn2      VDD        VDD  sky130_fd_pr__pfet_01v8  w=6    l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMNN3     clkn3      clkn2      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+* stage 4: CK line, shapers and wire; N width trims duty
+XMPP4     CK         clkp3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=14   l=0.15 nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16
+XMNP4     CK         clkp3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=6.6  l=0.15 nf=1  ad=1.914  as=1.914  pd=13.78  ps=13.78
+XMPN4     CKB        clkn3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=14   l=0.15 nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16
+XMNN4     CKB        clkn3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=6.6  l=0.15 nf=1  ad=1.914  as=1.914  pd=13.78  ps=13.78
+
+* ---- CK/CKB alignment ----
+* Weak cross-coupled pairs at stages 2 and 3 pull the chains into step
+* stage 2 pair: about a third of the stage it loads
+XMPX2A    clkn2      clkp2      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNX2A    clkn2      clkp2      VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMPX2B    clkp2      clkn2      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNX2B    clkp2      clkn2      VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
+* stage 3 pair: about a third of the stage it loads
+XMPX3A    clkn3      clkp3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNX3A    clkn3      clkp3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15 nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18
+XMPX3B    clkp3      clkn3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNX3B    clkp3      clkn3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15 nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18
+
+* ---- divide-by-four Johnson ring ----
+* The ring runs on clkn3, in phase with CK but one stage ahead, so that
+* the windows open early enough at ss. Its four states are all legal,
+* so it needs no reset and counts from any operating point.
+* ring1: samples ring2_qb on clkn3, drives ring1_qb inverted
+* stage 1 series PMOS charges x within half a period at ss
+XMP1ring1 ring1_s1   ring2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP2ring1 ring1_x    clkn3      ring1_s1   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN1ring1 ring1_x    ring2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 nf=1  ad=0.244  as=0.244  pd=2.26   ps=2.26
+* stage 2 discharges y quickly to keep the qb glitch small
+XMP3ring1 ring1_y    clkn3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMN2ring1 ring1_y    ring1_x    ring1_s2   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN3ring1 ring1_s2   clkn3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* stage 3 drives two decode gates, an inverter and a D input
+XMP4ring1 ring1_qb   ring1_y    VDD        VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMN4ring1 ring1_qb   clkn3      ring1_s3   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN5ring1 ring1_s3   ring1_y    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* ring2: samples ring1_q on clkn3, drives ring2_qb inverted
+XMP1ring2 ring2_s1   ring1_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP2ring2 ring2_x    clkn3      ring2_s1   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN1ring2 ring2_x    ring1_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 nf=1  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP3ring2 ring2_y    clkn3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMN2ring2 ring2_y    ring2_x    ring2_s2   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN3ring2 ring2_s2   clkn3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP4ring2 ring2_qb   ring2_y    VDD        VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMN4ring2 ring2_qb   clkn3      ring2_s3   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN5ring2 ring2_s3   ring2_y    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* output inverters
+XMPQ1     ring1_q    ring1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNQ1     ring1_q    ring1_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 nf=1  ad=0.217  as=0.217  pd=2.08   ps=2.08
+XMPQ2     ring2_q    ring2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNQ2     ring2_q    ring2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 nf=1  ad=0.217  as=0.217  pd=2.08   ps=2.08
+
+* ---- retiming on the opposite edge ----
+* The retiming flops sample the raw ring outputs on clkp3, half a period
+* later. Taking qb rather than q keeps the slow rise of qb and the extra
+* inverter off this half-period path.
+* late1: samples ring1_qb on clkp3, drives late1_q inverted
+XMP1late1 late1_s1   ring1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP2late1 late1_x    clkp3      late1_s1   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN1late1 late1_x    ring1_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 nf=1  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP3late1 late1_y    clkp3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMN2late1 late1_y    late1_x    late1_s2   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN3late1 late1_s2   clkp3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP4late1 late1_q    late1_y    VDD        VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMN4late1 late1_q    clkp3      late1_s3   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN5late1 late1_s3   late1_y    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* late2: samples ring2_qb on clkp3, drives late2_q inverted
+XMP1late2 late2_s1   ring2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP2late2 late2_x    clkp3      late2_s1   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN1late2 late2_x    ring2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 nf=1  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMP3late2 late2_y    clkp3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMN2late2 late2_y    late2_x    late2_s2   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN3late2 late2_s2   clkp3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP4late2 late2_q    late2_y    VDD        VDD  sky130_fd_pr__pfet_01v8  w=3    l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMN4late2 late2_q    clkp3      late2_s3   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN5late2 late2_s3   late2_y    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* output inverters
+XMPQ3     late1_qb   late1_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNQ3     late1_qb   late1_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 nf=1  ad=0.217  as=0.217  pd=2.08   ps=2.08
+XMPQ4     late2_qb   late2_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNQ4     late2_qb   late2_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 nf=1  ad=0.217  as=0.217  pd=2.08   ps=2.08
+
+* ---- window decode ----
+* Odd windows decode the ring, even windows the retimed copy. The ring
+* steps 00, 10, 11, 01, so phase k+1 always follows phase k.
+* NAND and inverter; the inverter drives the W line and one shaper
+XMPA0     win0_n     late1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB0     win0_n     late2_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA0     win0_n     late1_qb   win0_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB0     win0_s     late2_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW0     W0         win0_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW0     W0         win0_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W1: sizes as W0
+XMPA1     win1_n     ring1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB1     win1_n     ring2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA1     win1_n     ring1_qb   win1_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB1     win1_s     ring2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1     W1         win1_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW1     W1         win1_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W2: sizes as W0
+XMPA2     win2_n     late1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB2     win2_n     late2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA2     win2_n     late1_qb   win2_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB2     win2_s     late2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2     W2         win2_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW2     W2         win2_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W3: sizes as W0
+XMPA3     win3_n     ring1_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB3     win3_n     ring2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA3     win3_n     ring1_q    win3_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB3     win3_s     ring2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3     W3         win3_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW3     W3         win3_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W4: sizes as W0
+XMPA4     win4_n     late1_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB4     win4_n     late2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA4     win4_n     late1_q    win4_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB4     win4_s     late2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW4     W4         win4_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW4     W4         win4_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W5: sizes as W0
+XMPA5     win5_n     ring1_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB5     win5_n     ring2_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA5     win5_n     ring1_q    win5_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB5     win5_s     ring2_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW5     W5         win5_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW5     W5         win5_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W6: sizes as W0
+XMPA6     win6_n     late1_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB6     win6_n     late2_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA6     win6_n     late1_q    win6_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB6     win6_s     late2_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW6     W6         win6_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW6     W6         win6_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* W7: sizes as W0
+XMPA7     win7_n     ring1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMPB7     win7_n     ring2_q    VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNA7     win7_n     ring1_qb   win7_s     VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNB7     win7_s     ring2_q    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW7     W7         win7_n     VDD        VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNW7     W7         win7_n     VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ---- wire loads ----
+Cw_ck     CK         VSS        20f  $ route to the slice row
+Cw_ckb    CKB        VSS        20f  $ route to the slice row
+Cw_w0     W0         VSS        20f  $ route to its slice
+Cw_w1     W1         VSS        20f  $ route to its slice
+Cw_w2     W2         VSS        20f  $ route to its slice
+Cw_w3     W3         VSS        20f  $ route to its slice
+Cw_w4     W4         VSS        20f  $ route to its slice
+Cw_w5     W5         VSS        20f  $ route to its slice
+Cw_w6     W6         VSS        20f  $ route to its slice
+Cw_w7     W7         VSS        20f  $ route to its slice
+
+.ends clkgen

@@ -1,0 +1,29 @@
+* ==========================================================================
+* gm_w071.spice -- AC-coupled PMOS transconductor, weight 0.707
+* ==========================================================================
+
+.subckt gm_w071 INP INN OUTP OUTN PBIAS GBIAS VDD VSS
+
+* The weight is 17 unit fingers against 24 in gm_w100 (0.7083), for
+* the tail and the pair alike. Equal finger widths keep both cells in
+* one model bin. Never build the ratio with m, which would share one
+* mismatch draw.
+
+* ---- tail ----
+xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=17 l=1   nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
+
+* ---- input pair ----
+xin_p    OUTN   gate_p tail tail sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
+xin_n    OUTP   gate_n tail tail sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
+
+* ---- input coupling ----
+* The resistor scales with the weight. The capacitor is larger than
+* 17/24 of gm_w100 because the gate resistor's own capacitance does
+* not shrink with it. At 40 x 33 um the divider trims the weight from
+* 0.7083 to 0.7071.
+xcc_p    INP    gate_p sky130_fd_pr__cap_mim_m3_1 w=40 l=33
+xcc_n    INN    gate_n sky130_fd_pr__cap_mim_m3_1 w=40 l=33
+xrg_p    gate_p GBIAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=1765
+xrg_n    gate_n GBIAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=1765
+
+.ends gm_w071

@@ -1,0 +1,21 @@
+* ==========================================================================
+* iq_load.spice -- resistive loads of the I and Q summing nodes
+* ==========================================================================
+
+.subckt iq_load IP IN QP QN VDD VSS
+
+* ---- loads ----
+* 7.6 kohm to VSS sets gain 1.5 for weight 1 and a 0.3 V output CM
+xrl_ip   IP  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
+xrl_in   IN  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
+xrl_qp   QP  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
+xrl_qn   QN  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
+
+* ---- wire loads ----
+* three cell drains and the route to the output pin on each node
+cw_ip    IP  VSS 30f
+cw_in    IN  VSS 30f
+cw_qp    QP  VSS 30f
+cw_qn    QN  VSS 30f
+
+.ends iq_load

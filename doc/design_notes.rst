@@ -1,0 +1,207 @@
+.. ===========================================================================
+.. design_notes.rst -- sizing, design failures and attempt records
+.. ===========================================================================
+
+=====================
+wakefront design notes
+=====================
+
+1. Sizing
+=========
+
+The balun ratio, switch resistance, BBLNA input resistance, conduction window,
+edge rate and trim sensitivity were chosen together before any circuit was
+drawn. The match follows the thesis (Chapter 3, Section 3.3) with the two
+corrections of the design review: each baseband node is charged from both RF
+sides, so each side sees 2RB, and each switch conducts for a window x·Ts
+shorter than Ts/8.
+
+1.1 Match
+---------
+
+The mixer side was calculated by ``tools/match_fit.py``, a switched-RC
+calculation of one RF side with ideal switches of 25 Ω, a window x = 0.11
+centred in each eighth of Ts, CH = 8 pF and RB per node, driven from 100 Ω at
+3fs + fs/64. Its fit, written to ``wakefront/match_table.json``, gives
+Zin per side = Rsw + Zsh || (γ3·2RB) with γ3 = 0.147 and Zsh = 209 Ω, and a
+reactance of about −22 Ω from CH at the baseband offset. The ideal N-path
+coefficient 8·(x·sinc(3πx))² gives 0.067 at this window, about half the
+calculated value, so the calculation and not the closed form is used.
+
+The balun model (``wakefront/balun.py``) is a 1:2 pair of coupled coils with
+a primary of 14 nH, coupling 0.95 between all windings, Q = 20 at 940 MHz and
+0.45 pF of winding capacitance across the secondary. Its coil loss adds about
+1 dB of loss and part of the port's real part, so the best match falls at
+RB = 342 Ω (S11 below −35 dB in the calculation) and not at the 450 Ω of a
+lossless balun. The window x and Rsw are the first two numbers to check
+against transistors, because γ3 moves by about 20 % across x = 0.105 to 0.115.
+
+The sizing is summarised below.
+
+=====================================  ==============  ==========================================
+Quantity                               Value           Reason
+=====================================  ==============  ==========================================
+Balun ratio                            1:2             100 Ω a side, so switches and BBLNA current
+                                                       shrink by the impedance ratio
+Rsw                                    25 Ω            a quarter of the 100 Ω side, about 24 µm at
+                                                       L = 0.15 µm with 1.45 V of gate drive
+Conduction window x                    0.11            365 ps pulse at VDD/2 with a 35 ps gap and
+                                                       60 to 80 ps edges
+CH                                     8 pF            node pole above 30 MHz with RB || R's/x
+RB at code 4                           340 to 450 Ω    best match with and without balun loss
+BBLNA gain                             13 dB           (Gm·RF − 1)·Ro/(RF + Ro) with Gm·R = 10
+Trim sensitivity S                     0.5             RF = Ro, so RB = 2R/(1 + Gm·R)
+RF(code)/RF(4)                         0.6 + 0.1 code  Zin per side moves −10.5 % and +7 %
+gm-cell weight 1 gain                  3.5 dB          tail 40 µA a unit, 0.35 mW for six cells
+=====================================  ==============  ==========================================
+
+1.2 Gain
+--------
+
+With a matched port each RF side carries the port voltage, and the node
+voltage follows Vbb = A·sinc(3πx)·2RB/(2RB + R's/x), where A is the EMF of a
+side and R's = Rs + Rsw. At x = 0.11 and RB = 450 Ω this is 0.73 times the
+port voltage, and each pair Dk carries twice that. The recombination gives
+I = 2·Dk amplitude, so the mixer and recombination contribute 9.4 dB and the
+BBLNA and weight-1 gm-cell must add 15.6 dB for 25 dB of conversion gain.
+The limit of 18 dB leaves 7 dB for corners and for balun loss.
+
+1.3 Power
+---------
+
+The power budget of the architecture holds with the 1:2 balun. Sixteen
+switch gates of about 50 fF at fs with their drivers take 1.6 to 2 mW, the
+BBLNAs take 1.9 mW at 134 µA for each of eight inverters with Gm/Id = 30,
+and the total estimate is 6.3 mW against the 7 mW ceiling, so the 1:3 balun
+is not needed.
+
+1.4 Sizing against the first simulation
+---------------------------------------
+
+The first transistor runs moved four numbers of the sizing note. The
+figures come from the block benches named in each row, on the schematic at
+tt_027C_1v80.
+
+===========================  ============  ===============  ======================================
+Quantity                     Sized         Simulated        Run
+===========================  ============  ===============  ======================================
+Switch width for 25 Ω        24 µm         40 µm            DC check of one switch, gate at VDD,
+                                                            source at 0.35 V (24 µm gave 42 Ω)
+Switch gate charge           65 fF         about 23 fF      phases, idd of mixer_core: all 16
+                                                            gates take about 0.38 mW
+Conduction window x          0.11          0.110 (tt),      phases, time the gate is above 0.95 V
+                                           0.097 to 0.113
+Pulse width at VDD/2         365 ps        353 ps           phases width_ps
+Trim sensitivity S           0.5           0.40             bblna_char rb_code0_ohm and
+                                                            rb_code7_ohm against rb_ohm
+RB at code 4                 340 to 450 Ω  457 Ω            bblna_char rb_ohm
+clkgen supply                1.7 mW        2.30 mW          phases idd_clkgen_ua
+===========================  ============  ===============  ======================================
+
+S stayed below 0.5 because the BBLNA's effective Gm is about 3.4 mS and not
+4 mS. The NMOS mirrors NBIAS at 5 µA per µm and reaches a gm/Id of only
+about 12 there, so RF = Ro cannot give both RB near 450 Ω and 13 dB of gain.
+Ro was raised to about 4 kΩ, which lowers S. The code still moves RB by
+−15 % and +10 % at tt.
+
+2. Design failures
+==================
+
+Each failure met while the blocks were first simulated is kept here with its
+cause and fix.
+
+2.1 Clock generator and mixer core
+----------------------------------
+
+Retiming missed its window at ss_n40C_1v62
+    The retiming flops sampled the inverted ring output, which arrives one
+    inverter after the slow rise of the ring. They missed the half period,
+    the even windows moved one slot, and phase 1 came before phase 0. The
+    flops now sample the ring outputs directly.
+
+Window lead of only 46 to 60 ps at the slow corners
+    With the retiming flops clocked from CK, the windows opened too late.
+    Clocked from the second buffer stage, the closing margin fell to 30 ps at
+    tt. They are clocked from the third stage, which leaves at least 160 ps
+    of lead and 80 ps of lag at every corner.
+
+Model-bin fatal error at ff_n40C_1v98
+    nfet_01v8 with two fingers of 2.8 to 3.5 µm, and four fingers of 0.42 to
+    1.5 µm, stop ngspice with "Pclm is not positive". Single fingers up to
+    7 µm or fingers of 4 µm and more are used, and every geometry in the
+    cells was checked at all four corners.
+
+clkgen drew 4.1 mW
+    The first buffers were sized for edges well below 40 ps. They were
+    reduced to 2.30 mW, which is still 0.6 mW over the block's share, so the
+    clock path takes 3.87 mW against 3.7 mW.
+
+CK duty swung from 48.1 to 51.1 % over corners
+    The final NMOS width of both buffer chains was trimmed to hold 50 ± 0.5 %
+    at every corner. The chains are mirror images, so a duty error changes all
+    pulse widths alike and does not unbalance even and odd phases.
+
+Gap grows at the slow corners
+    The gap comes from skewed shaper stages and scales with gate delay. At
+    least 35 ps at ff_n40C_1v98 gives 64 to 74 ps at the ss corners, where
+    the pulse narrows to 324 to 333 ps and x falls to about 0.10.
+
+2.2 Baseband amplifier
+----------------------
+
+Gain 11.2 dB and RB 560 Ω in the first cut
+    With RF = Ro = 2.5 kΩ and an effective Gm of 3.2 mS, RB cannot fall below
+    2/Gm. The PMOS was widened to 300 µm, the coupling capacitors enlarged to
+    lose less to the gate capacitance, Ro raised to about 4 kΩ and RF4 set to
+    2.57 kΩ.
+
+Inverter current 12 % low under sign-off
+    With ``ngbehavior=hsa``, which the kit's ngspice set-up uses, a device of
+    twelve fingers behaves as twelve 2 µm devices, and each finger loses
+    about 6 % at the 0.35 V drain. The NMOS now has fourteen fingers.
+
+Output common mode at 0.406 V
+    A 1:60 PMOS replica needed a large correction from the CMFB, whose limited
+    loop gain left an offset. The replica is 1:40.
+
+CMFB tail at 0.215 V at ss_n40C_1v62
+    The current source had less than its 0.25 V. The first-stage PMOS diodes
+    and the error pair were widened to 40 µm, which gives 0.289 V and moves a
+    CMFB pole down, so the CM phase margin at that corner fell from 84° to 67°.
+
+Grounded-source CM sense carries almost no current
+    An nfet_01v8 with its gate at 0.35 V carries 0.2 nA (ss, −40 °C) to 80 nA
+    (ss, 85 °C) for 20 µm, because its threshold is about 0.63 V. A second
+    stage translates the two sense currents through PMOS diodes and compares
+    them with an NMOS pair of 3.5 µA tail.
+
+2.3 Bias and gm-cells
+---------------------
+
+Start-up latched at 0.4 µA
+    A kick device from the PMOS gate to the NMOS gate held both gates near
+    0.56 V at ss_n40C_1v62, a stable state at 0.4 µA. The kick device now
+    pulls the PMOS gate to VSS.
+
+Model-bin fatal error of the start-up pull-up
+    A pfet of W = 0.42 µm and L = 20 µm failed the model check at ss. L is
+    15 µm.
+
+Weight 0.732 instead of 0.707
+    Scaling the width at a fixed finger count changes the finger width, and
+    the models are binned by finger width. gm_w071 uses 17 fingers of 1 µm
+    against 24 in gm_w100, for tail and pair alike.
+
+Weight off by 1.7 % from the gate resistor
+    The capacitance of the 2.2 MΩ gate resistor does not scale with the cell
+    and divides the signal at the gate. A shorter resistor with a larger
+    coupling capacitor is used, and the capacitor of gm_w071 was sized by
+    simulation. gm_char gives a weight ratio of 0.70709 at tt and 0.7063 to
+    0.7081 over corners.
+
+Design current of the start-up check
+    A constant-gm reference carries 7.1 µA at ss_n40C_1v62, 29 % below 10 µA,
+    so a fixed window around 10 µA would void that corner. The startup bench
+    holds the pinned current within 20 % of the design equation at each
+    corner, I = n·VT·ln(8)/Rs with Rs measured on a copy of the core resistor
+    and n = 1.9, which gives 10.1 µA at tt.

@@ -1,0 +1,96 @@
+.. ===========================================================================
+.. design_review.rst -- review findings and the runs that cover them
+.. ===========================================================================
+
+=========================
+wakefront design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed by hand calculation against the kit's device tables and
+the thesis before any circuit was drawn, and a second reading of the plan
+added case R1. Each finding is listed with its failing case, its fix and the
+test or run that covers it. The last column says whether that test exists in
+this release or is still to come, and open items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - ss, 1.62 V, −40 °C: with PMOS gates at the 0.40 V common mode under a
+       current source, the CMFB rails and gm-cell current falls to 0.4 of
+       design.
+     - Both BBLNA gates and the gm-cell inputs are AC-coupled, the CMFB sense
+       is two grounded-source NMOS devices, VCM is 0.35 V.
+     - Exists: frontend gain_i, gain_q and stability cm_phase_margin_deg at
+       ss_n40C_1v62. Still to come: the operating-point note of every device
+       at that corner.
+   * - F2
+     - high
+     - Each node is charged from both RF sides, so each side sees 2RB and a
+       code that moves RB by 20 % moves Zin by only 9 %.
+     - Match calculated with 2RB and the conduction window, RB 340 to 450 Ω.
+     - Exists: s11_untrimmed printed at every corner, the sizing note.
+   * - F3
+     - high
+     - Pulses of Ts/8 leave no gap, and a model on ideal Ts/8 pulses reads the
+       gain up to 1.2 dB high.
+     - Pulse is Ts/8 less the gap, x is taken from block benches.
+     - Exists: phases gap_ps and width_ps. Still to come: model_agreement.
+   * - F4
+     - high
+     - A 204 ns window has no bin at 1.25 MHz or 10 MHz, and a 5fs tone on the
+       image bin misreads gain and image rejection.
+     - Tester run on 64/fs, trimmed run on 256/fs with three 3fs tones and a
+       5fs tone at −5fs/256, the fs tone in its own run.
+     - Exists: frontend bench, ``tests/test_measure.py`` including the 5fs
+       tone on the image bin.
+   * - F5
+     - high
+     - A path's fs gain is 1.24 times its 3fs gain, so the matching budget was
+       half what it must be.
+     - Sigma of at most 1 % for each gain and weight, 0.5 % systematic.
+     - Still to come: fs_rejection_mismatch on the model bench.
+   * - F6
+     - medium
+     - Switch gates and clock lines take 2.8 to 4.3 mW against 2.1 mW planned.
+     - Sizing note, current-reuse BBLNA, ceiling 7 mW.
+     - Exists: frontend power_mw with the power of every block printed.
+   * - F7
+     - medium
+     - With RF equal to Ro the trim costs 2 dB of gain, and RF ratios alone
+       overstate each step twofold.
+     - Prediction from RB = (RF + Ro)/(1 + Gm·Ro) and the corrected match.
+     - Exists: frontend trim_code and gains at the picked code,
+       ``tests/test_trim.py`` at both end codes and mid range.
+   * - F8
+     - medium
+     - A start-up failure and a working-state run that also settles at zero
+       read a ratio of 1.
+     - Working state pinned by .nodeset and held within 20 % of design, a
+       fallback operating point fails, ramp of at least 1 ms.
+     - Exists: startup bench and the planted fault that removes the start-up
+       device.
+   * - F9
+     - medium
+     - Four frontend corners, 233 model samples and 24 phases runs exceed 27
+       minutes on eight cores.
+     - Faults aim at short benches, frontend about 1.5 µs a corner.
+     - Exists: CI wall time recorded in the README.
+   * - R1
+     - high
+     - One BBLNA and one gm-cell a mismatch sample make path errors common to
+       every path, so the fs null survives any device mismatch.
+     - Each sample must simulate four BBLNA and six gm-cell instances with
+       independent draws and pass each path's gain, RB and weight to the
+       model.
+     - Still to come: the model bench (listed in ``signoff/pending``).
