@@ -205,3 +205,24 @@ Design current of the start-up check
     holds the pinned current within 20 % of the design equation at each
     corner, I = n·VT·ln(8)/Rs with Rs measured on a copy of the core resistor
     and n = 1.9, which gives 10.1 µA at tt.
+
+2.4 Frontend bench
+------------------
+
+Image rejection read 30.2 dB at tt_027C_1v80
+    The trimmed run carries three 3fs tones at fs/256, fs/64 and 9fs/256
+    with a 5fs tone. Their third-order products fall exactly on the image
+    bins of the first two (2·4 − 9 = −1 and 1 + 4 − 9 = −4 in units of
+    fs/256), so at −35 dBm a tone the reading was set by intermodulation and
+    not by the I and Q balance, which the single-tone tester run showed at
+    77 dB. The same deck at −45 dBm a tone read 50.8 and 53.6 dB on the first
+    two tones at tt and 51.3 and 48.2 dB at ff_n40C_1v98, 20 dB higher as
+    third-order products must be, and the gains rose by 0.5 dB. Every tone of
+    the bench is now at −45 dBm. The runs were copies of the trimmed deck of
+    the signoff run of 2026-12-20 with only the tone amplitude changed.
+
+Integration time
+    The first deck used Gear integration with reltol = 1e-4 and took about
+    13 minutes for the 64/fs tester run at tt. The default trapezoidal rule
+    with reltol = 1e-3 took 3.9 minutes on the same deck and moved S11 by
+    0.02 dB and the gains by 0.01 dB, so the bench uses it.

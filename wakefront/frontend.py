@@ -27,7 +27,7 @@ PERIOD_S       = 1 / FS_HZ
 CLOCK_PERIOD_S = PERIOD_S / 4
 CLOCK_EDGE_S   = 40e-12
 SETTLE_S       = 20 * PERIOD_S
-TONE_DBM       = -35.0       # available power of each tone
+TONE_DBM       = -45.0       # available power of each tone; see the design notes
 OUTPUT_LOAD_F  = 0.5e-12
 MAX_STEP_S     = 10e-12
 
@@ -112,7 +112,7 @@ def write_deck(run, folder, vdd, header, netlist):
     node = "src0"
     lines.append("Vgnd src0 0 0")
     for index, frequency in enumerate(run.tones):
-        lines.append(f"Vtone{index} src{index + 1} src{index} sin(0 {amplitude:.6g} {frequency:.9g})")
+        lines.append(f"Vtone{index} src{index + 1} src{index} sin(0 {amplitude:.6g} {frequency:.12g})")
         node = f"src{index + 1}"
     lines += [f"Rsource {node} sense 50", "Vsense sense ant 0"]
     lines += balun.spice_lines()
@@ -150,7 +150,7 @@ def write_deck(run, folder, vdd, header, netlist):
 
     saved = SAVED + [f"i(v{name})" for name in instances]
     lines += [
-        ".options method=gear reltol=1e-4",
+        ".options reltol=1e-3",
         ".save " + " ".join(saved),
         f".tran 5p {run.stop_s + 100e-12:.12g} 0 {MAX_STEP_S:.4g}",
         ".control",
