@@ -223,6 +223,6 @@ Image rejection read 30.2 dB at tt_027C_1v80
 
 Integration time
     The first deck used Gear integration with reltol = 1e-4 and took about
-    13 minutes for the 64/fs tester run at tt. The default trapezoidal rule
+    7 minutes for the 64/fs tester run at tt. The default trapezoidal rule
     with reltol = 1e-3 took 3.9 minutes on the same deck and moved S11 by
     0.02 dB and the gains by 0.01 dB, so the bench uses it.

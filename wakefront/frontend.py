@@ -27,7 +27,7 @@ PERIOD_S       = 1 / FS_HZ
 CLOCK_PERIOD_S = PERIOD_S / 4
 CLOCK_EDGE_S   = 40e-12
 SETTLE_S       = 20 * PERIOD_S
-TONE_DBM       = -45.0       # available power of each tone; see the design notes
+TONE_DBM       = -45.0       # a tone; higher levels put third-order products on image bins
 OUTPUT_LOAD_F  = 0.5e-12
 MAX_STEP_S     = 10e-12
 
