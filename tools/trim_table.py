@@ -15,10 +15,14 @@ import json
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wakefront.frontend import SPICE_INIT  # noqa: E402
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -40,12 +44,12 @@ def resistance(lines, code, vdd=1.8):
         level = 0 if (code >> bit) & 1 else vdd   # switch on takes its segment out
         deck.append(f"VSW{bit} sw{bit} 0 {level}")
     deck += lines
-    deck += [".op", ".control", "set num_threads=1", "run",
+    deck += [".op", ".control", "run",
              "print 0.01/i(VIN)", "quit", ".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "rf.sp"
         path.write_text("\n".join(deck) + "\n")
-        Path(folder, ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        Path(folder, ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
         environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
         output = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                                 check=True, cwd=folder, env=environment).stdout
