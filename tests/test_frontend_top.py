@@ -29,3 +29,11 @@ def test_instance_without_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(frontend, "TOP", top)
     with pytest.raises(WaveformError, match="no VDD"):
         frontend.split_top()
+
+
+def test_file_without_the_top_fails(tmp_path, monkeypatch):
+    top = tmp_path / "wakefront.spice"
+    top.write_text(".subckt other A VDD VSS\nX1 A VDD VSS cell\n.ends\n")
+    monkeypatch.setattr(frontend, "TOP", top)
+    with pytest.raises(WaveformError, match="one .subckt wakefront"):
+        frontend.split_top()

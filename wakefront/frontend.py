@@ -73,8 +73,11 @@ def split_top():
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    header = next(index for index, line in enumerate(lines)
-                  if line.lower().startswith(".subckt wakefront"))
+    headers = [index for index, line in enumerate(lines)
+               if line.lower().split()[:2] == [".subckt", "wakefront"]]
+    if len(headers) != 1:
+        raise WaveformError(f"{TOP}: expected one .subckt wakefront, found {len(headers)}")
+    header = headers[0]
     instances = []
     body = []
     for line in lines[header + 1:]:
