@@ -175,6 +175,15 @@ Grounded-source CM sense carries almost no current
     stage translates the two sense currents through PMOS diodes and compares
     them with an NMOS pair of 3.5 µA tail.
 
+Both BBLNA loops close inside the cell
+    Neither loop can be opened from outside bblna, so the stability bench
+    cancels the feedback resistor (or the CM-sense resistors) with a driven
+    copy and places a second copy in series with a Tian probe. The copies in
+    ``benches/stability.sp`` must change whenever those resistors or the
+    code 4 switch states change in ``cells/bblna.spice``, and the
+    cancellation holds only without mismatch, so the bench runs at the
+    nominal draw alone.
+
 2.3 Bias and gm-cells
 ---------------------
 

@@ -30,11 +30,41 @@ cap_mim_m3_1 and res_high_po, one block a file in `cells/`, with the top
 
 ## 1 Results
 
-The figures below are those of the runs named in each row. Every figure
-comes from the schematic (transistors with junction areas and estimated wire
-loads); no block is drawn yet, and the real-number model is not built yet.
+The table below gives each row at the four corners, from the fresh-clone run
+of `bash .ci/run` (that is, `signoff run signoff/wakefront.toml`) on
+2026-12-20 at commit 5a90f0c, which took 27.7 minutes of wall time on eight
+cores. Every figure comes from the schematic, which means transistors with
+junction areas and estimated wire loads. No block is drawn and the
+real-number model is not built yet, so no figure comes from an extracted
+layout or from the model.
 
-RESULTS_TABLE
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 |
+|---|---|---|---|---|---|
+| S11 after trim (dB) | at most −9 | −22.0 | −16.4 | −13.2 | −19.0 |
+| S11 at code 4, before trim (dB) | printed | −21.9 | −15.0 | −12.2 | −18.0 |
+| Code picked by the trim | | 4 | 0 | 0 | 7 |
+| Conversion gain to I (dB) | at least 18 | 25.5 | 20.9 | 20.2 | 28.3 |
+| Conversion gain to Q (dB) | at least 18 | 25.6 | 20.9 | 20.1 | 28.3 |
+| Gain drop, 1.22 to 11.0 MHz (dB) | at most 3 | 0.27 | 0.35 | 0.41 | 0.17 |
+| Image rejection (dB) | at least 30 at tt, 25 elsewhere | 50.8 | 54.3 | 58.2 | 48.2 |
+| Rejection of fs (dB) | at least 25 | 55.7 | 55.7 | 55.7 | 54.5 |
+| 5fs response relative to 3fs (dB) | printed | −0.77 | −0.64 | −0.64 | −0.59 |
+| Least phase gap (ps) | at least 20 | 44.6 | 64.4 | 73.5 | 37.9 |
+| Power at 1.8 V (mW) | at most 8 | 6.17 | | | |
+| BBLNA differential phase margin (deg) | at least 45 | 84.5 | 81.9 | 84.8 | 84.0 |
+| BBLNA common-mode phase margin (deg) | at least 45 | 92.5 | 67.3 | 95.2 | 83.5 |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+The phase gap also held in 20 fixed-seed mismatch samples at tt_027C_1v80,
+with a least gap of 38.5 ps. The planted fault that removes the bias
+start-up device failed the start-up row, as it must. The power at tt is
+2.30 mW in clkgen, 1.57 mW in mixer_core, 0.48 mW in each BBLNA, 0.27 mW in
+the six gm-cells and 0.10 mW in the bias.
+
+Three rows have no figure yet, because they need the real-number model:
+the fs rejection over 30 mismatch samples, the noise figure and the model's
+agreement with the transistors. They stand in `signoff/pending` with every
+part not built yet, and the last line of the run is SIGNOFF OPEN.
 
 ## 2 Use
 
@@ -43,7 +73,7 @@ from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make frontend` | installs the Python packages and runs the whole front end at the typical corner, printing every figure (about 15 CPU minutes) |
+| `make frontend` | installs the Python packages and runs the whole front end at the typical corner, printing every figure (about 20 minutes) |
 | `make test` | installs the Python packages, runs the pytest cases, prints `signoff/pending` and runs the whole sign-off |
 
 `make phases`, `make stability` and `make startup` run one bench at the
