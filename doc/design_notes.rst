@@ -2,19 +2,19 @@
 .. design_notes.rst -- sizing, design failures and attempt records
 .. ===========================================================================
 
-=====================
+======================
 wakefront design notes
-=====================
+======================
 
 1. Sizing
 =========
 
 The balun ratio, switch resistance, BBLNA input resistance, conduction window,
 edge rate and trim sensitivity were chosen together before any circuit was
-drawn. The match follows the thesis (Chapter 3, Section 3.3) with the two
-corrections of the design review: each baseband node is charged from both RF
-sides, so each side sees 2RB, and each switch conducts for a window x·Ts
-shorter than Ts/8.
+drawn. The match follows R. V. Rena's thesis on sub-sampling mixer-first RF
+front ends (2023), Chapter 3, Section 3.3, with two corrections from the
+design review. Each baseband node is charged from both RF sides, so each side
+sees 2RB, and each switch conducts for a window x·Ts shorter than Ts/8.
 
 1.1 Match
 ---------

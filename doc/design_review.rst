@@ -10,8 +10,8 @@ wakefront design review
 ===========
 
 The plan was reviewed by hand calculation against the kit's device tables and
-the thesis before any circuit was drawn, and a second reading of the plan
-added case R1. Each finding is listed with its failing case, its fix and the
+R. V. Rena's thesis on sub-sampling mixer-first RF front ends (2023) before
+any circuit was drawn, and a second reading of the plan added case R1. Each finding is listed with its failing case, its fix and the
 test or run that covers it. The last column says whether that test exists in
 this release or is still to come, and open items stand in ``signoff/pending``.
 
