@@ -33,7 +33,9 @@ cap_mim_m3_1 and res_high_po, one block a file in `cells/`, with the top
 The table below gives each row at the four corners, from the fresh-clone run
 of `bash .ci/run` (that is, `signoff run signoff/wakefront.toml`) on
 2026-12-20 at commit 5a90f0c, which took 27.7 minutes of wall time on eight
-cores. Every figure comes from the schematic, which means transistors with
+cores. A second fresh-clone run at commit 44de7f5, with the locked limits
+beside the clone for the lock check, gave the same figures and took 22.4
+minutes. Every figure comes from the schematic, which means transistors with
 junction areas and estimated wire loads. No block is drawn and the
 real-number model is not built yet, so no figure comes from an extracted
 layout or from the model.
