@@ -15,25 +15,14 @@ def test_every_instance_gets_its_own_supply():
     assert all(" VDD " not in f" {line} " for line in body)
 
 
-def test_top_with_a_stray_element_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, message", [
+    (".subckt wakefront A VDD VSS\nX1 A VDD VSS cell\nR1 A VSS 1k\n.ends\n", "not an instance"),
+    (".subckt wakefront A VDD VSS\nX1 A VSS cell\n.ends\n", "no VDD"),
+    (".subckt other A VDD VSS\nX1 A VDD VSS cell\n.ends\n", "one .subckt wakefront"),
+])
+def test_malformed_top_fails(tmp_path, monkeypatch, text, message):
     top = tmp_path / "wakefront.spice"
-    top.write_text(".subckt wakefront A VDD VSS\nX1 A VDD VSS cell\nR1 A VSS 1k\n.ends\n")
+    top.write_text(text)
     monkeypatch.setattr(frontend, "TOP", top)
-    with pytest.raises(WaveformError, match="not an instance"):
-        frontend.split_top()
-
-
-def test_instance_without_supply_fails(tmp_path, monkeypatch):
-    top = tmp_path / "wakefront.spice"
-    top.write_text(".subckt wakefront A VDD VSS\nX1 A VSS cell\n.ends\n")
-    monkeypatch.setattr(frontend, "TOP", top)
-    with pytest.raises(WaveformError, match="no VDD"):
-        frontend.split_top()
-
-
-def test_file_without_the_top_fails(tmp_path, monkeypatch):
-    top = tmp_path / "wakefront.spice"
-    top.write_text(".subckt other A VDD VSS\nX1 A VDD VSS cell\n.ends\n")
-    monkeypatch.setattr(frontend, "TOP", top)
-    with pytest.raises(WaveformError, match="one .subckt wakefront"):
+    with pytest.raises(WaveformError, match=message):
         frontend.split_top()
