@@ -13,7 +13,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import FS_HZ, balun, measure, trim
@@ -48,7 +48,6 @@ class Run:
     code: int
     tones: list                  # RF frequencies, Hz
     window_s: float
-    supplies: list = field(default_factory=list)
 
     @property
     def stop_s(self):
@@ -104,7 +103,6 @@ def split_top():
 # ---------------------------------------------------------------- deck
 def write_deck(run, folder, vdd, header, netlist):
     subckt, ports, instances = split_top()
-    run.supplies = instances
     amplitude = tone_amplitude()
 
     lines = [f"* frontend {run.name} run, trim code {run.code}",
@@ -257,7 +255,7 @@ def main():
         print(f"h5_rel_db = {measure.h5_relative_db(in_phase[3], quadrature[3], voltages[3], in_phase[main], quadrature[main], voltages[main]):.3f}")
 
         total = 0.0
-        for name in trimmed.supplies:
+        for name in split_top()[2]:
             power = measure.supply_power_mw(data["time"], data[f"i(v{name})"], vdd,
                                             SETTLE_S, trimmed.stop_s, PERIOD_S)
             total += power

@@ -14,6 +14,7 @@ import math
 from pathlib import Path
 
 from . import balun
+from .measure import Z0_OHM
 from .waveform import WaveformError
 
 CODES = range(8)
@@ -80,7 +81,7 @@ def predict(reflection, frequency, match=None, trim_table=None):
     if abs(reflection) >= 1:
         raise WaveformError(f"|reflection| = {abs(reflection):.3f} is not that of a passive port")
 
-    port = balun_z0() * (1 + reflection) / (1 - reflection)
+    port = Z0_OHM * (1 + reflection) / (1 - reflection)
     side = balun.side_impedance(port, frequency)
     rb_measured = rb_from_side(side, match)
     offset = side - side_from_rb(rb_measured, match)
@@ -89,12 +90,8 @@ def predict(reflection, frequency, match=None, trim_table=None):
     for code in CODES:
         side_code = side_from_rb(rb_measured * rb_scale(code, trim_table), match) + offset
         port_code = balun.port_impedance(side_code, frequency)
-        predictions.append((port_code - balun_z0()) / (port_code + balun_z0()))
+        predictions.append((port_code - Z0_OHM) / (port_code + Z0_OHM))
     return predictions
-
-
-def balun_z0():
-    return 50.0
 
 
 def pick_code(reflection, frequency, match=None, trim_table=None):
