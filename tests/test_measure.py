@@ -69,6 +69,52 @@ def test_image_rejection_catches_swapped_q():
     assert measure.image_rejection_db(1.0, +1j * 1.01) < -40
 
 
+# ---------------------------------------------------------------- incident wave on a mismatched port
+def port_of(emf, impedance, z0=50.0):
+    """Voltage and inflowing current of a port of ``impedance`` driven from z0."""
+    current = emf / (z0 + impedance)
+    return impedance * current, current
+
+
+@pytest.mark.parametrize("impedance", [26.0, 200.0, 30 - 40j, 50.0])
+def test_incident_wave_is_half_the_emf(impedance):
+    voltage, current = port_of(0.2 * cmath.exp(0.7j), impedance)
+    assert measure.incident_wave(voltage, current) == pytest.approx(0.1 * cmath.exp(0.7j))
+
+
+def test_incident_wave_fails_on_nan():
+    with pytest.raises(WaveformError):
+        measure.incident_wave(float("nan"), 1e-3)
+
+
+def test_h5_response_is_not_flattered_by_a_low_port():
+    # 5fs port at 26 ohm, 3fs port matched, equal EMF: the 5fs response is
+    # 0.3 against 0.98, whatever the port voltage at 5fs
+    voltage3, current3 = port_of(1.0, 50.0)
+    voltage5, current5 = port_of(1.0, 26.0)
+    wave3 = measure.incident_wave(voltage3, current3)
+    wave5 = measure.incident_wave(voltage5, current5)
+    expected = 20 * math.log10(0.3 / 0.98)
+    assert measure.h5_relative_db(0.3, 0.3j, wave5, 0.98, -0.98j, wave3) == pytest.approx(expected)
+    flattered = measure.h5_relative_db(0.3, 0.3j, voltage5, 0.98, -0.98j, voltage3)
+    assert flattered - expected == pytest.approx(20 * math.log10(76 / 52), abs=1e-9)
+
+
+@pytest.mark.parametrize("fs_outputs", [(0.02, 0.01), (0.01, 0.02)])
+def test_fs_rejection_on_a_high_port_takes_the_worse_path(fs_outputs):
+    # fs port at 200 ohm reads 0.8 of the EMF, the incident wave 0.5
+    voltage3, current3 = port_of(1.0, 50.0)
+    voltage1, current1 = port_of(1.0, 200.0)
+    wave3 = measure.incident_wave(voltage3, current3)
+    wave1 = measure.incident_wave(voltage1, current1)
+    main = (measure.gain_db(1.0, wave3), measure.gain_db(1.0, wave3))
+    fs = tuple(measure.gain_db(output, wave1) for output in fs_outputs)
+    assert measure.fs_rejection_db(main, fs) == pytest.approx(20 * math.log10(1 / 0.02))
+    by_voltage = tuple(measure.gain_db(output, voltage1) for output in fs_outputs)
+    assert measure.fs_rejection_db(main, by_voltage) - measure.fs_rejection_db(main, fs) == pytest.approx(
+        20 * math.log10(0.8 / 0.5))
+
+
 # ---------------------------------------------------------------- picked worst, both orders
 def test_fs_rejection_takes_worse_of_i_and_q():
     assert measure.fs_rejection_db((20.0, 21.0), (-10.0, -2.0)) == pytest.approx(23.0)

@@ -245,6 +245,7 @@ def main():
         in_phase, quadrature = output_phasors(data, trimmed, offsets + [OFFSET_H5])
         main = 1
         print(f"s11_db = {measure.s11_db(voltages[main], currents[main]):.3f}")
+        print(f"zin_real_ohm = {(voltages[main] / currents[main]).real:.2f}")
         gains = [(measure.gain_db(in_phase[index], voltages[index]),
                   measure.gain_db(quadrature[index], voltages[index])) for index in range(3)]
         print(f"gain_i_db = {gains[main][0]:.3f}")
@@ -252,7 +253,8 @@ def main():
         rejections = [measure.image_rejection_db(in_phase[index], quadrature[index]) for index in range(3)]
         print(f"image_rejection_db = {min(rejections):.3f}")
         print(f"bw_drop_db = {measure.bandwidth_drop_db(gains[0], gains[2]):.3f}")
-        print(f"h5_rel_db = {measure.h5_relative_db(in_phase[3], quadrature[3], voltages[3], in_phase[main], quadrature[main], voltages[main]):.3f}")
+        waves = [measure.incident_wave(voltage, current) for voltage, current in zip(voltages, currents)]
+        print(f"h5_rel_db = {measure.h5_relative_db(in_phase[3], quadrature[3], waves[3], in_phase[main], quadrature[main], waves[main]):.3f}")
 
         total = 0.0
         for name in split_top()[2]:
@@ -262,10 +264,13 @@ def main():
             print(f"# power of {name}: {power:.3f} mW")
         print(f"power_mw = {total:.3f}")
 
-        (fs_voltage,), _ = port_phasors(fs_data, fs_run, [FS_HZ + OFFSET_MAIN])
+        (fs_voltage,), (fs_current,) = port_phasors(fs_data, fs_run, [FS_HZ + OFFSET_MAIN])
+        fs_wave = measure.incident_wave(fs_voltage, fs_current)
         fs_i, fs_q = output_phasors(fs_data, fs_run, [OFFSET_MAIN])
-        fs_gains = (measure.gain_db(fs_i[0], fs_voltage), measure.gain_db(fs_q[0], fs_voltage))
-        print(f"fs_rejection_db = {measure.fs_rejection_db(gains[main], fs_gains):.3f}")
+        fs_responses = (measure.gain_db(fs_i[0], fs_wave), measure.gain_db(fs_q[0], fs_wave))
+        main_responses = (measure.gain_db(in_phase[main], waves[main]),
+                          measure.gain_db(quadrature[main], waves[main]))
+        print(f"fs_rejection_db = {measure.fs_rejection_db(main_responses, fs_responses):.3f}")
     except (WaveformError, OSError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,9 @@
 
 Phasors follow waveform.fit_tones. The port current flows into the front end.
 I and Q are differential outputs, and the wanted response to a tone at
-3fs + offset lies at +offset in I + jQ.
+3fs + offset lies at +offset in I + jQ. Conversion gain is referred to the
+port voltage. The fs and 5fs responses are referred to the incident wave,
+because the port is far from 50 ohm there and its voltage would flatter them.
 """
 
 import math
@@ -42,12 +44,18 @@ def s11_db(port_voltage, port_current, z0=Z0_OHM):
     return _db(abs(reflection(port_voltage, port_current, z0)))
 
 
-def gain_db(output, port_voltage):
-    """Voltage gain from the port to one output, in dB."""
-    _finite(output, port_voltage)
-    if port_voltage == 0:
-        raise WaveformError("no port voltage")
-    return _db(abs(output) / abs(port_voltage))
+def incident_wave(port_voltage, port_current, z0=Z0_OHM):
+    """Incident wave (V + Z0 I)/2, half the source EMF whatever the match."""
+    _finite(port_voltage, port_current)
+    return (port_voltage + z0 * port_current) / 2
+
+
+def gain_db(output, reference):
+    """Gain in dB to one output from the port voltage or the incident wave."""
+    _finite(output, reference)
+    if reference == 0:
+        raise WaveformError("no port reference")
+    return _db(abs(output) / abs(reference))
 
 
 def sidebands(in_phase, quadrature):
@@ -65,16 +73,24 @@ def image_rejection_db(in_phase, quadrature):
 
 
 def fs_rejection_db(gain_3fs_db, gain_fs_db):
-    """Worse of I and Q: each pair is (I, Q) gain in dB at the same offset."""
+    """Worse of I and Q: each pair is (I, Q) gain in dB at the same offset.
+
+    Both pairs must share one reference, the incident wave at the port.
+    """
     return min(gain_3fs_db[0] - gain_fs_db[0], gain_3fs_db[1] - gain_fs_db[1])
 
 
-def h5_relative_db(i5, q5, port5, i3, q3, port3):
-    """Response at 5fs + d5 (found at -d5) relative to that at 3fs + d3."""
+def h5_relative_db(i5, q5, wave5, i3, q3, wave3):
+    """Response at 5fs + d5 (found at -d5) relative to that at 3fs + d3.
+
+    Each response is referred to its own incident wave at the port.
+    """
     _, image5 = sidebands(i5, q5)
     wanted3, _ = sidebands(i3, q3)
-    _finite(port5, port3)
-    return _db((image5 / abs(port5)) / (wanted3 / abs(port3)))
+    _finite(wave5, wave3)
+    if wave5 == 0 or wave3 == 0:
+        raise WaveformError("no incident wave")
+    return _db((image5 / abs(wave5)) / (wanted3 / abs(wave3)))
 
 
 def bandwidth_drop_db(gain_low_db, gain_high_db):
