@@ -6,8 +6,11 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 CONFIG      := signoff/wakefront.toml
 TYPICAL     := tt_027C_1v80
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE  ?= python3
+CORE_GDS    := build/layout/mixer_core.gds
 
-.PHONY: all deps frontend test check signoff phases stability startup blocks tables clean
+.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks tables clean
 
 all: test
 
@@ -15,8 +18,20 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
+# ---------------------------------------------------------------- layout
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/mixer_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) tools/layout_png.py $< doc/mixer_core_layout.png
+
 # ---------------------------------------------------------------- main job
-frontend: deps
+frontend: deps layout
 	signoff sim $(CONFIG) frontend --corner $(TYPICAL) --out build/frontend
 
 # ---------------------------------------------------------------- tests and sign-off
@@ -25,18 +40,19 @@ test: deps check signoff
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	mkdir -p build
+signoff: layout
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/mixer_core.toml | tee build/signoff_core.log
 	signoff run $(CONFIG) | tee build/signoff.log
+	tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # ---------------------------------------------------------------- single benches at typical
-phases stability startup:
+phases stability startup: layout
 	signoff sim $(CONFIG) $@ --corner $(TYPICAL) --samples 0 --out build/$@
 
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) bblna_char gm_char --out build/blocks
 
 # ---------------------------------------------------------------- generated tables

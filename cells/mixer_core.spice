@@ -29,7 +29,6 @@ XMND0     g0         drive0b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP0     RFP        g0         BB0        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN0     RFN        g0         BB4        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH0      BB0        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5  $ 7.9 pF, within the 30 um cell limit
-Cw_g0     g0         VSS        10f  $ driver to switch gates
 
 * ---- phase 1: CKB, RFP to BB1, RFN to BB5 ----
 * sizes as phase 0
@@ -46,7 +45,6 @@ XMND1     g1         drive1b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP1     RFP        g1         BB1        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN1     RFN        g1         BB5        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH1      BB1        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g1     g1         VSS        10f
 
 * ---- phase 2: CK, RFP to BB2, RFN to BB6 ----
 * sizes as phase 0
@@ -63,7 +61,6 @@ XMND2     g2         drive2b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP2     RFP        g2         BB2        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN2     RFN        g2         BB6        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH2      BB2        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g2     g2         VSS        10f
 
 * ---- phase 3: CKB, RFP to BB3, RFN to BB7 ----
 * sizes as phase 0
@@ -80,7 +77,6 @@ XMND3     g3         drive3b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP3     RFP        g3         BB3        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN3     RFN        g3         BB7        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH3      BB3        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g3     g3         VSS        10f
 
 * ---- phase 4: CK, RFP to BB4, RFN to BB0 ----
 * sizes as phase 0
@@ -97,7 +93,6 @@ XMND4     g4         drive4b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP4     RFP        g4         BB4        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN4     RFN        g4         BB0        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH4      BB4        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g4     g4         VSS        10f
 
 * ---- phase 5: CKB, RFP to BB5, RFN to BB1 ----
 * sizes as phase 0
@@ -114,7 +109,6 @@ XMND5     g5         drive5b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP5     RFP        g5         BB5        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN5     RFN        g5         BB1        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH5      BB5        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g5     g5         VSS        10f
 
 * ---- phase 6: CK, RFP to BB6, RFN to BB2 ----
 * sizes as phase 0
@@ -131,7 +125,6 @@ XMND6     g6         drive6b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP6     RFP        g6         BB6        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN6     RFN        g6         BB2        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH6      BB6        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g6     g6         VSS        10f
 
 * ---- phase 7: CKB, RFP to BB7, RFN to BB3 ----
 * sizes as phase 0
@@ -148,10 +141,5 @@ XMND7     g7         drive7b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    
 XMSP7     RFP        g7         BB7        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XMSN7     RFN        g7         BB3        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
 XCH7      BB7        VSS        sky130_fd_pr__cap_mim_m3_1  w=28 l=28 m=5
-Cw_g7     g7         VSS        10f
-
-* ---- wire loads ----
-Cw_ck     CK         VSS        60f  $ trunk along the slice row
-Cw_ckb    CKB        VSS        60f  $ trunk along the slice row
 
 .ends mixer_core
