@@ -8,7 +8,8 @@
 * Adjacent pulses come from opposite clock halves. Every shaper stage is
 * skewed towards the path that ends a pulse, so that a pulse falls before
 * the next one rises. The skew alone sets the gap, which scales with the
-* corner (about 40 ps at tt and ff, 65 to 75 ps at ss).
+* corner. On the extracted core it is about 40 ps at sf_n40C_1v98, the
+* narrowest crossing, 47 ps at ff, 53 ps at tt and 78 to 88 ps at ss.
 
 * ---- phase 0: CK, RFP to BB0, RFN to BB4 ----
 * NAND with CK next to the output; the weak series pull-down delays the rise
@@ -19,9 +20,9 @@ XMNW0     stack0     W0         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 * fast pull-down
 XMPA0     drive0a    nand0      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA0     drive0a    nand0      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
-* fast pull-up; the 1.6 um pull-down sets most of the gap
+* fast pull-up; the 2 um pull-down sets most of the gap
 XMPB0     drive0b    drive0a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB0     drive0b    drive0a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB0     drive0b    drive0a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 * driver: 60 to 80 ps edges into two switch gates, falls faster than it rises
 XMPD0     g0         drive0b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND0     g0         drive0b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -39,7 +40,7 @@ XMNW1     stack1     W1         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA1     drive1a    nand1      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA1     drive1a    nand1      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB1     drive1b    drive1a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB1     drive1b    drive1a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB1     drive1b    drive1a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD1     g1         drive1b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND1     g1         drive1b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP1     RFP        g1         BB1        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
@@ -55,7 +56,7 @@ XMNW2     stack2     W2         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA2     drive2a    nand2      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA2     drive2a    nand2      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB2     drive2b    drive2a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB2     drive2b    drive2a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB2     drive2b    drive2a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD2     g2         drive2b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND2     g2         drive2b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP2     RFP        g2         BB2        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
@@ -71,7 +72,7 @@ XMNW3     stack3     W3         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA3     drive3a    nand3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA3     drive3a    nand3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB3     drive3b    drive3a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB3     drive3b    drive3a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB3     drive3b    drive3a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD3     g3         drive3b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND3     g3         drive3b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP3     RFP        g3         BB3        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
@@ -87,7 +88,7 @@ XMNW4     stack4     W4         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA4     drive4a    nand4      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA4     drive4a    nand4      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB4     drive4b    drive4a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB4     drive4b    drive4a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB4     drive4b    drive4a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD4     g4         drive4b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND4     g4         drive4b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP4     RFP        g4         BB4        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
@@ -103,7 +104,7 @@ XMNW5     stack5     W5         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA5     drive5a    nand5      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA5     drive5a    nand5      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB5     drive5b    drive5a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB5     drive5b    drive5a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB5     drive5b    drive5a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD5     g5         drive5b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND5     g5         drive5b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP5     RFP        g5         BB5        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
@@ -119,7 +120,7 @@ XMNW6     stack6     W6         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA6     drive6a    nand6      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA6     drive6a    nand6      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB6     drive6b    drive6a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB6     drive6b    drive6a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB6     drive6b    drive6a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD6     g6         drive6b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND6     g6         drive6b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP6     RFP        g6         BB6        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
@@ -135,7 +136,7 @@ XMNW7     stack7     W7         VSS        VSS  sky130_fd_pr__nfet_01v8  w=3    
 XMPA7     drive7a    nand7      VDD        VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMNA7     drive7a    nand7      VSS        VSS  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 XMPB7     drive7b    drive7a    VDD        VDD  sky130_fd_pr__pfet_01v8  w=7    l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
-XMNB7     drive7b    drive7a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15 nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+XMNB7     drive7b    drive7a    VSS        VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPD7     g7         drive7b    VDD        VDD  sky130_fd_pr__pfet_01v8  w=20   l=0.15 nf=3  ad=3.867  as=3.867  pd=27.827 ps=27.827
 XMND7     g7         drive7b    VSS        VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMSP7     RFP        g7         BB7        VSS  sky130_fd_pr__nfet_01v8  w=40   l=0.15 nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9

@@ -13,7 +13,7 @@ set device_table {
     pa    XMPA       pfet  2.5   1
     na    XMNA       nfet  3.5   1
     pb    XMPB       pfet  7     1
-    nb    XMNB       nfet  1.6   1
+    nb    XMNB       nfet  2     1
     pd    XMPD       pfet  20    3
     nd    XMND       nfet  8     2
     sp    XMSP       nfet  40    8
