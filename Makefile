@@ -5,6 +5,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON      ?= python3
 CONFIG      := signoff/wakefront.toml
+CONFIGS     := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 TYPICAL     := tt_027C_1v80
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
@@ -40,13 +41,17 @@ test: deps check signoff
 check:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, and each must end in PASS or OPEN.
 signoff: layout
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/mixer_core.toml | tee build/signoff_core.log
-	signoff run $(CONFIG) | tee build/signoff.log
-	tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff_$$(basename $$config .toml).log; \
+	    signoff run $$config | tee $$log || true; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------- single benches at typical
 phases stability startup: layout
