@@ -235,3 +235,90 @@ Integration time
     7 minutes for the 64/fs tester run at tt. The default trapezoidal rule
     with reltol = 1e-3 took 3.9 minutes on the same deck and moved S11 by
     0.02 dB and the gains by 0.01 dB, so the bench uses it.
+
+2.5 Mixer core layout
+---------------------
+
+LVS found 66 nets against 62
+    The hold-capacitor strap landed on the SP track, which ends before the
+    strap in slices 4 to 7, so BB4 to BB7 lost their CH top plates. The
+    strap now runs to the SP diffusion strap, alike in every slice (first
+    ``signoff extract`` of the core).
+
+LVS found XMPD at 18 µm against 20 µm
+    The finger width was computed by Tcl integer division (20/3 gave 6 µm).
+    The script divides in floating point.
+
+Metal1 area errors on single-finger devices
+    The unused lower poly-contact pad of each single-finger device stood
+    alone at 0.067 µm², which both DRC decks refused (64 errors in KLayout,
+    192 in Magic). Both contact rows are joined in metal1 on every device.
+
+Gap of 70 ps against 45 ps on the first extraction at tt
+    The CK and CKB trunks coupled by 26 fF, the logic lines ran at 0.8 µm
+    pitch and the gate join sat beside the first drain strip. The trunks
+    were moved 2.4 µm apart (11 fF of coupling), the lines to 1.4 µm pitch
+    and the join outside the guard ring, which gave 67 ps (core_phases at
+    tt_027C_1v80). The rest is the wiring of the slow pulse-start path and
+    was taken out by the shaper skew in section 3.2.
+
+Gate wiring differed by slice from 21.4 to 23.7 fF
+    BB tracks that spanned only four slice pitches made each gate tee cross
+    two to eight tracks. Every track now runs the whole row, which gives
+    23.3 to 23.8 fF, slice 0 being about 2 % low at the row's end.
+
+3. Mixer core layout
+====================
+
+The core is drawn by ``layout/mixer_core.tcl`` from the kit's device
+generators, with every wire placed by the script. Eight identical slices
+stand in one row above ten columns of five 28 µm MIM units, the end columns
+being dummies with both plates on VSS. SP sits above a band of eight BB
+tracks and SN below it, both gates facing the band, so the gate tee has the
+same length to both switches. Every BB wire joins slice k to slice k + 4 over
+four pitches with the same vertical run, and every track runs the whole row
+so that each slice crosses all eight alike. The RF and clock ports sit at the
+trunk centre, which gives every BB node the same total RF trunk length. The
+CK and CKB trunks run above the logic, away from the capacitor array.
+
+3.1 Extraction against the schematic
+------------------------------------
+
+The core occupies 310 × 285 µm and carries 4.15 pF of wiring, of which
+2.96 pF is BB to VSS inside the capacitor columns (about 370 fF a node beside
+the 7.9 pF CH). Each slice carries 24 fF on its gate net, 12 fF on the NAND
+node, 9 fF on the first inverter and 11 fF on the second. CK and CKB carry
+56 and 60 fF, close to the 60 fF that the schematic estimated, but the gate
+nets carry more than twice the 10 fF estimate. The extracted core draws about
+0.6 mW more than the schematic at tt (phases, idd_core_ua of 1123 µA against
+871 µA with the estimated loads).
+
+3.2 Shaper skew on the extracted core
+-------------------------------------
+
+The extra wiring loads mostly the pulse-start path, the NAND node and the
+second inverter, so on the first extraction the gap grew and the pulse
+narrowed at every corner, to 276 ps at ss_085C_1v62. The pull-down of the
+second inverter (XMNB), which sets most of the skew, was widened. A
+slow-NMOS, fast-PMOS crossing gives the narrowest gap, so sf_n40C_1v98 was
+run beside the four corners. The table below gives the phases bench on the
+extracted core, with clkgen on its schematic, for each width tried.
+
+======  ==============  ==============  ==============  ==========================
+XMNB    gap, sf_n40C    gap, ff_n40C    gap, ss_085C    width, ss_085C
+µm      1v98, ps        1v98, ps        1v62, ps        1v62, ps
+======  ==============  ==============  ==============  ==========================
+1.6     54.3            59.9            118.3           276.1
+2.0     39.4            46.8            88.3            306.1
+2.4     29.4            37.8            69.2            325.2
+3.2     16.7            26.0            45.4            349.0
+======  ==============  ==============  ==============  ==========================
+
+XMNB is 2 µm. The gap is then 53.2 ps at tt and 39.4 ps at sf_n40C_1v98,
+and the least of 20 mismatch samples at sf_n40C_1v98 is 33.4 ps, 13 ps clear
+of the limit. The runs were ``signoff sim`` of the phases bench with the
+scratch width in both the script and the schematic, at ``--samples 0`` and
+at ``--samples 20`` for sf. A wider XMNB would recover more of the pulse at
+ss but brings sf within 10 ps of the limit. The gap at sf_n40C_1v98 is kept
+as two rows of the project's own configuration ``signoff/phases_sf.toml``
+(nominal and 20 mismatch samples).
