@@ -5,13 +5,16 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON      ?= python3
 CONFIG      := signoff/wakefront.toml
+RECORDS     := records/crossings.toml
+CROSSINGS   := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ss_085C_1v62_rclow,ff_n40C_1v98_rchigh,ff_085C_1v98_rchigh,sf_n40C_1v98,sf_085C_1v98,fs_n40C_1v98,fs_085C_1v98
+SKEWED      := sf_n40C_1v98,sf_085C_1v98,fs_n40C_1v98,fs_085C_1v98
 CONFIGS     := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 TYPICAL     := tt_027C_1v80
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
 CORE_GDS    := build/layout/mixer_core.gds
 
-.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks tables clean
+.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks crossings op_table tables clean
 
 all: test
 
@@ -59,6 +62,17 @@ phases stability startup: layout
 
 blocks: layout
 	signoff sim $(CONFIG) bblna_char gm_char --out build/blocks
+
+# ---------------------------------------------------------------- records outside CI
+# A missed row must not stop the summary, which fails on it and on any lost run.
+crossings: deps layout
+	rm -rf build/crossings
+	signoff sim $(RECORDS) phases stability startup bblna_char gm_char --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/nominal || true
+	signoff sim $(RECORDS) phases --corner $(SKEWED) --samples 20 -j 2 --out build/crossings/mismatch || true
+	$(PYTHON) tools/crossings.py build/crossings/nominal build/crossings/mismatch --corners $(CROSSINGS) --sampled $(SKEWED) --out records/crossings.md
+
+op_table: deps layout
+	$(PYTHON) tools/op_table.py
 
 # ---------------------------------------------------------------- generated tables
 tables:

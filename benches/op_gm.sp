@@ -1,0 +1,53 @@
+* ==========================================================================
+* op_gm.sp -- bias and gm-cell operating point, as in gm_char
+* ==========================================================================
+
+* ---- supply and bias ----
+vdd     vdd 0 {vdd}
+xbias   pbias gbias nbias vcm vdd 0 bias
+
+* ---- baseband sources ----
+* 0.35 V common mode behind 1.25 kohm, the BBLNA output resistance
+vcm_in  cm_in 0 0.35
+vdrv_p  drv_p 0 dc 0.35 ac  0.5
+vdrv_n  drv_n 0 dc 0.35 ac -0.5
+
+* ---- weight 1 driven, two weight 0.707 cells idle ----
+rsa0p   drv_p   a_d0p 1.25k
+rsa0n   drv_n   a_d0n 1.25k
+rsa1p   cm_in   a_d1p 1.25k
+rsa1n   cm_in   a_d1n 1.25k
+rsa3p   cm_in   a_d3p 1.25k
+rsa3n   cm_in   a_d3n 1.25k
+xa_d0   a_d0p a_d0n a_ip a_in pbias gbias vdd 0 gm_w100
+xa_d1   a_d1p a_d1n a_in a_ip pbias gbias vdd 0 gm_w071
+xa_d3   a_d3p a_d3n a_ip a_in pbias gbias vdd 0 gm_w071
+xa_load a_ip a_in a_qp a_qn vdd 0 iq_load
+
+* ---- next stage ----
+cla_ip  a_ip 0 0.5p
+cla_in  a_in 0 0.5p
+cla_qp  a_qp 0 0.5p
+cla_qn  a_qn 0 0.5p
+
+* ---- operating point ----
+* Direct Newton iteration only, as in the startup bench, so these
+* guesses are needed to converge at every corner.
+.nodeset v(xbias.pgate)={vdd-1.2} v(xbias.ngate)=0.72 v(xbias.xstart)=0.03
+.nodeset v(pbias)={vdd-1.2} v(gbias)=0.15 v(nbias)=0.76 v(vcm)=0.35 v(xbias.vref)=0.71
+.nodeset v(a_ip)=0.3 v(a_in)=0.3
+.nodeset v(xa_d0.tail)=1.2 v(xa_d1.tail)=1.2 v(xa_d3.tail)=1.2
+.options gminsteps=0 srcsteps=0
+
+.control
+* direct iteration on, no gmin or source steps, no transient op
+optran 1 0 0 0 1u 0
+op
+set width=400
+show m : id vgs vds vth vdsat
+let idd_ua = -i(vdd) * 1e6
+print idd_ua
+print v(gbias) v(pbias) v(nbias) v(vcm) v(xa_d0.tail) v(xa_d1.tail)
+.endc
+
+.end
