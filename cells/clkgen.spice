@@ -23,9 +23,9 @@ XMPN3     clkn3      clkn2      VDD        VDD  sky130_fd_pr__pfet_01v8  w=6    
 XMNN3     clkn3      clkn2      VSS        VSS  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 * stage 4: CK line, shapers and wire; N width trims duty
 XMPP4     CK         clkp3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=14   l=0.15 nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16
-XMNP4     CK         clkp3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=6.6  l=0.15 nf=1  ad=1.914  as=1.914  pd=13.78  ps=13.78
+XMNP4     CK         clkp3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=6.4  l=0.15 nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
 XMPN4     CKB        clkn3      VDD        VDD  sky130_fd_pr__pfet_01v8  w=14   l=0.15 nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16
-XMNN4     CKB        clkn3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=6.6  l=0.15 nf=1  ad=1.914  as=1.914  pd=13.78  ps=13.78
+XMNN4     CKB        clkn3      VSS        VSS  sky130_fd_pr__nfet_01v8  w=6.4  l=0.15 nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
 
 * ---- CK/CKB alignment ----
 * Weak cross-coupled pairs at stages 2 and 3 pull the chains into step
