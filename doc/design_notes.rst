@@ -322,3 +322,23 @@ at ``--samples 20`` for sf. A wider XMNB would recover more of the pulse at
 ss but brings sf within 10 ps of the limit. The gap at sf_n40C_1v98 is kept
 as two rows of the project's own configuration ``signoff/phases_sf.toml``
 (nominal and 20 mismatch samples).
+
+3.3 Clock duty on the extracted core
+------------------------------------
+
+The extracted CK and CKB loads moved the clock duty at ff_n40C_1v98 to
+49.43 % (CK) and 49.50 % (CKB), outside the 50 ± 0.5 % budget. The final
+NMOS of both buffer chains was trimmed from 6.6 to 6.4 µm. The duty below
+was read at half supply on a copy of the phases bench with the extracted
+core, with XMNB at 2 µm.
+
+================  ===============  ===============  ===========
+Corner            6.6 µm, CK/CKB   6.4 µm, CK/CKB   gap at
+                  %                %                6.4 µm, ps
+================  ===============  ===============  ===========
+tt_027C_1v80      50.06 / 50.19    50.25 / 50.38    51.2
+ss_n40C_1v62      50.11 / 50.02    50.33 / 50.25    75.3
+ss_085C_1v62      49.69 / 49.80    49.95 / 50.07    85.2
+ff_n40C_1v98      49.43 / 49.50    49.55 / 49.63    45.4
+sf_n40C_1v98      50.05 / 50.10    50.19 / 50.25    37.9
+================  ===============  ===============  ===========

@@ -11,8 +11,11 @@ wakefront design review
 
 The plan was reviewed by hand calculation against the kit's device tables and
 R. V. Rena's thesis on sub-sampling mixer-first RF front ends (2023) before
-any circuit was drawn, and a second reading of the plan added case R1. Each finding is listed with its failing case, its fix and the
-test or run that covers it. The last column says whether that test exists in
+any circuit was drawn, and a second reading of the plan added case R1. A
+review of the first release on transistors, which ran CI in a fresh clone and
+a deck of its own, added cases R2 to R8, and the drawing of the core added R9
+and R10. Each finding is listed with its failing case, its fix and the test
+or run that covers it. The last column says whether that test exists in
 this release or is still to come, and open items stand in ``signoff/pending``.
 
 .. list-table::
@@ -94,3 +97,51 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        independent draws and pass each path's gain, RB and weight to the
        model.
      - Still to come: the model bench (listed in ``signoff/pending``).
+   * - R4
+     - medium
+     - At 5fs the port is about 26 Ω, so its voltage is about 3 dB below the
+       incident wave, and h5_rel_db read −0.77 dB at tt against about −4.4 dB
+       for a 50 Ω source of equal available power.
+     - The fs and 5fs responses, and the 3fs response they are compared
+       with, are referred to the incident wave (V + 50 I)/2 at the port.
+       Conversion gain stays referred to the port voltage.
+     - Exists: frontend h5_rel_db and fs_rejection_db, and the mismatched-port
+       cases of ``tests/test_measure.py`` (fs worst taken in both orders).
+   * - R5
+     - medium
+     - The operating-point note of F1 was missing.
+     - A generated table of every analog MOS at ss_n40C_1v62 and
+       ff_n40C_1v98, with the headroom budget checked at ss_n40C_1v62.
+     - Exists: ``make op_table`` writes ``doc/op_table.rst``, the note in the
+       design notes, ``tests/test_op_table.py``.
+   * - R6
+     - medium
+     - No block had been run at the crossings that the ranges allow.
+     - Each block's shortest bench at ten crossings, outside CI.
+     - Exists: ``make crossings`` with ``records/crossings.toml``, results in
+       the design notes.
+   * - R7
+     - medium
+     - The least gap was 30.7 ps at sf_n40C_1v98 on the schematic, and
+       26.4 ps in the worst tt mismatch seed moved there.
+     - The gap is judged on the extracted core at sf and fs with 20 mismatch
+       samples. It is 13 ps clear of the limit there after the skew of R9,
+       and sf_n40C_1v98 is kept as rows of the project's own configuration.
+     - Exists: ``signoff/phases_sf.toml`` in CI (nominal and 20 samples),
+       sf and fs in ``make crossings``.
+   * - R9
+     - medium
+     - The extracted wiring loads the pulse-start path, so the gap rose to
+       118 ps and the pulse narrowed to 276 ps at ss_085C_1v62, which lowers
+       the conduction window, the gain and the match at the slow corners.
+     - The second inverter's pull-down (XMNB) widened from 1.6 to 2 µm.
+     - Exists: phases, phases_sf and core_phases on the extracted core.
+   * - R10
+     - low
+     - The extracted CK and CKB loads moved the clock duty to 49.4 % at
+       ff_n40C_1v98, outside the 50 ± 0.5 % budget.
+     - The final NMOS of both clock buffers trimmed from 6.6 to 6.4 µm,
+       which holds 49.55 to 50.38 % at the four corners and sf_n40C_1v98.
+     - Run: a copy of the phases bench with duty measures, recorded in the
+       design notes.
+
