@@ -1,21 +1,19 @@
 * ==========================================================================
-* bblna_char.sp -- BBLNA gain, input resistance and bandwidth
+* bblna_char.sp -- BBLNA gain, input resistance and bandwidth at every code
 * ==========================================================================
 
 * --------------------------------------------------------------------------
 * Supplies and references
 * --------------------------------------------------------------------------
 
+* NBIAS and VCM come from the bias block, so RB and gain carry the
+* reference current of each corner (about 7 uA at ss_n40C_1v62).
 VDD   vdd   0     {vdd}
-VCM   vcm   0     0.35
-IREF  0     nbias 10u
-XMB   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIAS pbias gbias nbias vcm vdd 0 bias
 
-* code 4
-.param bit0 = 0  bit1 = 0  bit2 = 1
-VT0   trim0 0     {bit0 * vdd}
-VT1   trim1 0     {bit1 * vdd}
-VT2   trim2 0     {bit2 * vdd}
+VT0   trim0 0     0
+VT1   trim1 0     0
+VT2   trim2 0     {vdd}
 
 * --------------------------------------------------------------------------
 * Mixer side
@@ -47,14 +45,34 @@ CLP   outp  0     0.35p
 CLN   outn  0     0.35p
 
 * --------------------------------------------------------------------------
+* Operating point
+* --------------------------------------------------------------------------
+
+* Direct Newton iteration only, as in the startup bench, so the bias
+* block needs these guesses to settle in its working state.
+.nodeset v(xbias.pgate)={vdd-1.2} v(xbias.ngate)=0.72 v(xbias.xstart)=0.03
+.nodeset v(pbias)={vdd-1.2} v(gbias)=0.15 v(nbias)=0.76 v(vcm)=0.35 v(xbias.vref)=0.71
+.nodeset v(cp)=0.35 v(cn)=0.35 v(bbp)=0.35 v(bbn)=0.35 v(inp)=0.35 v(inn)=0.35
+.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.sense)=0.35 v(xdut.tail)=0.54
+.nodeset v(xdut.vp)={vdd-0.86} v(xdut.sa)={vdd-0.66} v(xdut.sb)={vdd-0.66} v(xdut.eb)={vdd-1.04}
+.options gminsteps=0 srcsteps=0
+
+* --------------------------------------------------------------------------
 * Analyses
 * --------------------------------------------------------------------------
 
 .control
+optran 1 0 0 0 1u 0
+
+* code 4: operating point, gain and bandwidth
 op
+let vsup  = v(vdd)
+set supply = "$&vsup"
 let outcm = (v(outp) + v(outn)) / 2
+let vcm_v = v(vcm)
 let idd   = -i(vdd) * 1e6
 echo "outcm_v = $&outcm"
+echo "vcm_v = $&vcm_v"
 echo "idd_ua = $&idd"
 
 ac dec 40 100 2g
@@ -74,27 +92,33 @@ echo "rb_ohm = $&rb"
 echo "bw_mhz = $&bw"
 echo "fl_khz = $&lowf"
 
-* code 0
-alterparam bit2 = 0
-reset
-ac lin 3 4.8meg 5meg
-let zin   = v(inp, inn) / i(vip)
-let rin   = real(zin)
-meas ac rin_diff_code0_ohm   find rin at=4.896meg
-let rb0   = rin_diff_code0_ohm / 2
-echo "rb_code0_ohm = $&rb0"
-
-* code 7
-alterparam bit0 = 1
-alterparam bit1 = 1
-alterparam bit2 = 1
-reset
-ac lin 3 4.8meg 5meg
-let zin   = v(inp, inn) / i(vip)
-let rin   = real(zin)
-meas ac rin_diff_code7_ohm   find rin at=4.896meg
-let rb7   = rin_diff_code7_ohm / 2
-echo "rb_code7_ohm = $&rb7"
+* Every code at the wanted offset. Gmin stepping is allowed from here
+* on, since the code changes alone defeat direct iteration, and the
+* supply current of each code shows that the bias block kept its state.
+option gminsteps=10
+foreach code 0 1 2 3 4 5 6 7
+  let c     = $code
+  let bit2  = floor(c / 4)
+  let bit1  = floor(c / 2) - 2 * bit2
+  let bit0  = c - 2 * floor(c / 2)
+  let level = bit0 * $supply
+  alter vt0 = $&level
+  let level = bit1 * $supply
+  alter vt1 = $&level
+  let level = bit2 * $supply
+  alter vt2 = $&level
+  op
+  let idd_at = -i(vdd) * 1e6
+  echo "idd_code{$code}_ua = $&idd_at"
+  ac lin 3 4.8meg 5meg
+  let gain  = db(v(outp, outn) / v(inp, inn))
+  let rin   = real(v(inp, inn) / i(vip))
+  meas ac gain_at  find gain at=4.896meg
+  meas ac rin_at   find rin at=4.896meg
+  let rb_at = rin_at / 2
+  echo "rb_code{$code}_ohm = $&rb_at"
+  echo "gain_code{$code}_db = $&gain_at"
+end
 .endc
 
 .end

@@ -5,26 +5,26 @@
 * Both loops close inside bblna, so each is opened at a feedback resistor.
 * The bench cancels the internal resistor with a driven copy of it and puts
 * a second copy, in series with a Tian probe, in its place. The copies must
-* match the cell exactly (devices, sizes and the code 4 switch states).
-
-.param rsrc = 1.1k
+* match the cell exactly (devices and sizes), and their switches follow the
+* code under test. Every code is run, and the worst margin over codes and
+* mixer states is printed, so the figure covers the code the trim picks.
 
 * --------------------------------------------------------------------------
 * Resistor copies
 * --------------------------------------------------------------------------
 
 .subckt rfcopy a b sw2 sw1 sw0 vss
-XR0   a    f1   vss sky130_fd_pr__res_high_po W=5 L=22.45
-XR1   f1   f2   vss sky130_fd_pr__res_high_po W=5 L=14.54
-XR2   f2   f3   vss sky130_fd_pr__res_high_po W=5 L=6.63
-XR3   f3   b    vss sky130_fd_pr__res_high_po W=5 L=2.68
+XR0   a    f1   vss sky130_fd_pr__res_high_po W=5 L=21.6
+XR1   f1   f2   vss sky130_fd_pr__res_high_po W=5 L=58.2
+XR2   f2   f3   vss sky130_fd_pr__res_high_po W=5 L=28.8
+XR3   f3   b    vss sky130_fd_pr__res_high_po W=5 L=14.09
 XS2   f1   sw2  f2  vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=3.2 as=3.2 pd=26 ps=26
 XS1   f2   sw1  f3  vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=3.2 as=3.2 pd=26 ps=26
 XS0   f3   sw0  b   vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=3.2 as=3.2 pd=26 ps=26
 .ends rfcopy
 
 .subckt rcmcopy a b vss
-XR    a    b    vss sky130_fd_pr__res_high_po W=1 L=16.6
+XR    a    b    vss sky130_fd_pr__res_high_po W=1 L=57
 .ends rcmcopy
 
 * Driven copy: both ends follow the given nets, and the current each end
@@ -53,15 +53,18 @@ FB    vss  nb   VB   1
 * Supplies and references
 * --------------------------------------------------------------------------
 
+* NBIAS and VCM come from the bias block, so the loops run at the
+* reference current of each corner.
 VDD   vdd   0     {vdd}
-VCM   vcm   0     0.35
-IREF  0     nbias 10u
-XMB   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIAS pbias gbias nbias vcm vdd 0 bias
 
-* code 4
+* trim pins, and the inverted bits on the copies' switch gates
 VT0   trim0 0     0
 VT1   trim1 0     0
 VT2   trim2 0     {vdd}
+VC0   csw0  0     {vdd}
+VC1   csw1  0     {vdd}
+VC2   csw2  0     0
 
 * --------------------------------------------------------------------------
 * Mixer side and load
@@ -69,8 +72,8 @@ VT2   trim2 0     {vdd}
 
 CSP   0     cp    1u
 CSN   0     cn    1u
-RSP   cp    inp   {rsrc}
-RSN   cn    inn   {rsrc}
+RSP   cp    inp   1.1k
+RSN   cn    inn   1.1k
 XCHP  inp   0     sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 XCHN  inn   0     sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 
@@ -83,10 +86,10 @@ CLN   outn  0     0.35p
 * Differential loop break
 * --------------------------------------------------------------------------
 
-XKFP  outp  inp   0    vdd  vdd  0  cancel_rf
-XKFN  outn  inn   0    vdd  vdd  0  cancel_rf
-XRFP  outp  xp    0    vdd  vdd  0  rfcopy
-XRFN  outn  xn    0    vdd  vdd  0  rfcopy
+XKFP  outp  inp   csw2 csw1 csw0 0  cancel_rf
+XKFN  outn  inn   csw2 csw1 csw0 0  cancel_rf
+XRFP  outp  xp    csw2 csw1 csw0 0  rfcopy
+XRFN  outn  xn    csw2 csw1 csw0 0  rfcopy
 VDP   xp    inp   dc 0 ac 0
 VDN   xn    inn   dc 0 ac 0
 IDP   0     xp    dc 0 ac 0
@@ -104,107 +107,125 @@ VCS   xs    xdut.sense  dc 0 ac 0
 ICS   0     xs    dc 0 ac 0
 
 * --------------------------------------------------------------------------
+* Operating point
+* --------------------------------------------------------------------------
+
+* Direct Newton iteration for the first point, so the bias block needs
+* these guesses to settle in its working state.
+.nodeset v(xbias.pgate)={vdd-1.2} v(xbias.ngate)=0.72 v(xbias.xstart)=0.03
+.nodeset v(pbias)={vdd-1.2} v(gbias)=0.15 v(nbias)=0.76 v(vcm)=0.35 v(xbias.vref)=0.71
+.nodeset v(cp)=0.35 v(cn)=0.35 v(inp)=0.35 v(inn)=0.35 v(xp)=0.35 v(xn)=0.35 v(xs)=0.35
+.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.sense)=0.35 v(xdut.tail)=0.54
+.nodeset v(xdut.vp)={vdd-0.86} v(xdut.sa)={vdd-0.66} v(xdut.sb)={vdd-0.66} v(xdut.eb)={vdd-1.04}
+.options gminsteps=0 srcsteps=0
+
+* --------------------------------------------------------------------------
 * Analyses
 * --------------------------------------------------------------------------
 
 .control
+optran 1 0 0 0 1u 0
 let dm_margin = 1000
 let cm_margin = 1000
-
-* mixer switches closed
 op
+let vsup  = v(vdd)
+let outcm = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+set supply = "$&vsup"
+echo "outcm_error_mv = $&outcm"
 
-* differential, antisymmetric probes read on the positive side
-alter vdp acmag =  1
-alter vdn acmag = -1
-ac dec 20 10 10g
-alter vdp acmag =  0
-alter vdn acmag =  0
-alter idp acmag =  1
-alter idn acmag = -1
-ac dec 20 10 10g
-alter idp acmag =  0
-alter idn acmag =  0
-let loop  = 1/(1/(2*(ac1.i(vdp)*ac2.v(xp)-ac1.v(xp)*ac2.i(vdp))+ac1.v(xp)+ac2.i(vdp))-1)
-let gain  = mag(loop)
-let phase = 180*ph(loop)/pi
-meas ac dm_phase find phase when gain=1 fall=last
-let margin = 180 + dm_phase
-if margin > 180
-  let margin = margin - 360
-end
-if margin < dm_margin
-  let dm_margin = margin
-end
+* Gmin stepping is allowed after the first point: the code changes alone
+* defeat direct iteration, and the bias state is already known.
+option gminsteps=10
 
-* common mode
-alter vcs acmag = 1
-ac dec 20 10 10g
-alter vcs acmag = 0
-alter ics acmag = 1
-ac dec 20 10 10g
-alter ics acmag = 0
-let loop  = 1/(1/(2*(ac3.i(vcs)*ac4.v(xs)-ac3.v(xs)*ac4.i(vcs))+ac3.v(xs)+ac4.i(vcs))-1)
-let gain  = mag(loop)
-let phase = 180*ph(loop)/pi
-meas ac cm_phase find phase when gain=1 fall=last
-let margin = 180 + cm_phase
-if margin > 180
-  let margin = margin - 360
-end
-if margin < cm_margin
-  let cm_margin = margin
-end
+* Mixer switches closed (1.1 kohm source), then open (CH alone). The CM
+* loop gain at 1 kHz is kept from the open pass only, because the source's
+* coupling capacitor loads the output there and the mixer gives no DC path.
+foreach source 1.1k 1g
+  alter rsp = $source
+  alter rsn = $source
+  setplot const
+  let cm_gain_min = 1000
+  foreach code 0 1 2 3 4 5 6 7
+    let c     = $code
+    let bit2  = floor(c / 4)
+    let bit1  = floor(c / 2) - 2 * bit2
+    let bit0  = c - 2 * floor(c / 2)
+    let level = bit0 * $supply
+    alter vt0 = $&level
+    let level = (1 - bit0) * $supply
+    alter vc0 = $&level
+    let level = bit1 * $supply
+    alter vt1 = $&level
+    let level = (1 - bit1) * $supply
+    alter vc1 = $&level
+    let level = bit2 * $supply
+    alter vt2 = $&level
+    let level = (1 - bit2) * $supply
+    alter vc2 = $&level
 
-* mixer switches open, CH alone
-alterparam rsrc = 1g
-reset
-op
+    * differential, antisymmetric probes read on the positive side
+    alter vdp acmag =  1
+    alter vdn acmag = -1
+    ac dec 20 10 10g
+    set first = $curplot
+    alter vdp acmag =  0
+    alter vdn acmag =  0
+    alter idp acmag =  1
+    alter idn acmag = -1
+    ac dec 20 10 10g
+    set second = $curplot
+    alter idp acmag =  0
+    alter idn acmag =  0
+    let loop  = 1/(1/(2*({$first}.i(vdp)*v(xp)-{$first}.v(xp)*i(vdp))+{$first}.v(xp)+i(vdp))-1)
+    let gain  = mag(loop)
+    let phase = 180*ph(loop)/pi
+    meas ac dm_phase find phase when gain=1 fall=last
+    let margin = 180 + dm_phase
+    if margin > 180
+      let margin = margin - 360
+    end
+    set dm_value = "$&margin"
 
-* differential, antisymmetric probes read on the positive side
-alter vdp acmag =  1
-alter vdn acmag = -1
-ac dec 20 10 10g
-alter vdp acmag =  0
-alter vdn acmag =  0
-alter idp acmag =  1
-alter idn acmag = -1
-ac dec 20 10 10g
-alter idp acmag =  0
-alter idn acmag =  0
-let loop  = 1/(1/(2*(ac5.i(vdp)*ac6.v(xp)-ac5.v(xp)*ac6.i(vdp))+ac5.v(xp)+ac6.i(vdp))-1)
-let gain  = mag(loop)
-let phase = 180*ph(loop)/pi
-meas ac dm_phase find phase when gain=1 fall=last
-let margin = 180 + dm_phase
-if margin > 180
-  let margin = margin - 360
-end
-if margin < dm_margin
-  let dm_margin = margin
-end
+    * common mode
+    alter vcs acmag = 1
+    ac dec 20 10 10g
+    set first = $curplot
+    alter vcs acmag = 0
+    alter ics acmag = 1
+    ac dec 20 10 10g
+    alter ics acmag = 0
+    let loop  = 1/(1/(2*({$first}.i(vcs)*v(xs)-{$first}.v(xs)*i(vcs))+{$first}.v(xs)+i(vcs))-1)
+    let gain  = mag(loop)
+    let phase = 180*ph(loop)/pi
+    let gain_db = db(loop)
+    meas ac cm_phase find phase when gain=1 fall=last
+    meas ac cm_low_db find gain_db at=1k
+    let margin = 180 + cm_phase
+    if margin > 180
+      let margin = margin - 360
+    end
+    set cm_value = "$&margin"
+    set cm_low = "$&cm_low_db"
+    echo "code $code, source $source: dm $dm_value deg, cm $cm_value deg, cm loop $cm_low dB"
 
-* common mode
-alter vcs acmag = 1
-ac dec 20 10 10g
-alter vcs acmag = 0
-alter ics acmag = 1
-ac dec 20 10 10g
-alter ics acmag = 0
-let loop  = 1/(1/(2*(ac7.i(vcs)*ac8.v(xs)-ac7.v(xs)*ac8.i(vcs))+ac7.v(xs)+ac8.i(vcs))-1)
-let gain  = mag(loop)
-let phase = 180*ph(loop)/pi
-meas ac cm_phase find phase when gain=1 fall=last
-let margin = 180 + cm_phase
-if margin > 180
-  let margin = margin - 360
-end
-if margin < cm_margin
-  let cm_margin = margin
+    * worst case kept in the constant plot, which outlives the others
+    setplot const
+    destroy all
+    if $dm_value < dm_margin
+      let dm_margin = $dm_value
+    end
+    if $cm_value < cm_margin
+      let cm_margin = $cm_value
+    end
+    if $cm_low < cm_gain_min
+      let cm_gain_min = $cm_low
+    end
+  end
 end
 
 echo "dm_phase_margin_deg = $&dm_margin"
 echo "cm_phase_margin_deg = $&cm_margin"
+echo "cm_loop_gain_db = $&cm_gain_min"
 .endc
 
 .end

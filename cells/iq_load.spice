@@ -5,11 +5,11 @@
 .subckt iq_load IP IN QP QN VDD VSS
 
 * ---- loads ----
-* 7.6 kohm to VSS sets gain 1.5 for weight 1 and a 0.3 V output CM
-xrl_ip   IP  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
-xrl_in   IN  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
-xrl_qp   QP  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
-xrl_qn   QN  VSS VSS sky130_fd_pr__res_high_po w=1 l=22
+* 8.7 kohm to VSS sets gain 1.7 for weight 1 and a 0.32 V output CM
+xrl_ip   IP  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
+xrl_in   IN  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
+xrl_qp   QP  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
+xrl_qn   QN  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
 
 * ---- wire loads ----
 * three cell drains and the route to the output pin on each node

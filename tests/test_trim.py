@@ -70,6 +70,16 @@ def test_mid_range_agrees_with_search(tables, scale):
     assert abs(predictions[code] - expected) < 1e-6
 
 
+@pytest.mark.parametrize("scale", [0.75, 1.45])
+def test_span_centres_the_corner_spread(tables, scale):
+    match, trim_table = tables
+    rb = rb_for_best_match(match) * scale
+    code, predictions = trim.pick_code(reflection_of(rb, match), FREQUENCY, match, trim_table)
+    assert code != trim.MEASURED_CODE
+    assert 20 * math.log10(abs(predictions[code])) < -27
+    assert abs(predictions[code]) < abs(predictions[trim.MEASURED_CODE]) / 10 ** (5 / 20)
+
+
 def test_prediction_keeps_measured_reactance(tables):
     match, trim_table = tables
     rb = rb_for_best_match(match)
@@ -103,3 +113,10 @@ def test_short_trim_table_fails(tables):
     broken = dict(trim_table, rf_ratio=trim_table["rf_ratio"][:7])
     with pytest.raises(WaveformError, match="eight"):
         trim.pick_code(0.1, FREQUENCY, match, broken)
+
+
+def test_match_table_without_reactance_slope_fails(tables):
+    match, trim_table = tables
+    broken = {key: value for key, value in match.items() if key != "reactance_per_rb"}
+    with pytest.raises(WaveformError, match="reactance_per_rb"):
+        trim.pick_code(0.1, FREQUENCY, broken, trim_table)

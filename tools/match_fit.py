@@ -2,12 +2,13 @@
 # ============================================================================
 # match_fit.py -- fit the mixer's match from a switched-RC calculation
 # ============================================================================
-"""Write wakefront/match_table.json: Zin per side = Rsw + Zsh || (gamma3 * 2 RB).
+"""Write wakefront/match_table.json: Zin per side = Rsw + Zsh || (gamma3 * 2 RB) + j X(RB).
 
 One RF side of the differential eight-path mixer is simulated with ideal
 switches of on-resistance Rsw, a conduction window of x Ts centred in each
 eighth, CH per node and RB per node, driven from 100 ohm at 3fs + fs/64.
-gamma3 and Zsh are fitted to the impedance over a sweep of RB.
+gamma3 and Zsh are fitted to the real part over a sweep of RB, and the
+reactance X = X0 + X1 RB to the imaginary part.
 """
 
 import argparse
@@ -65,6 +66,9 @@ def main():
     inverse = [1 / (impedance.real - arguments.rsw) for impedance in impedances]
     design = np.array([[1.0, 1 / (2 * rb)] for rb in sweep])
     (shunt_inverse, gamma_inverse), *_ = np.linalg.lstsq(design, np.array(inverse), rcond=None)
+
+    # the hold capacitors make the reactance grow with RB
+    reactance_fit = np.polyfit(sweep, [impedance.imag for impedance in impedances], 1)
     table = {
         "generated_by": "tools/match_fit.py",
         "window": arguments.window,
@@ -72,7 +76,8 @@ def main():
         "hold_f": arguments.hold,
         "gamma3": 1 / gamma_inverse,
         "shunt_ohm": 1 / shunt_inverse,
-        "reactance_ohm": float(np.mean([impedance.imag for impedance in impedances])),
+        "reactance_ohm": float(reactance_fit[1]),
+        "reactance_per_rb": float(reactance_fit[0]),
         "sweep_rb_ohm": sweep,
         "sweep_side_ohm": [[impedance.real, impedance.imag] for impedance in impedances],
     }

@@ -61,8 +61,9 @@ def resistance(lines, code, vdd=1.8):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--sensitivity", type=float, default=0.40,
-                        help="S = RF/(RF + Ro) at code 4, from the BBLNA block bench")
+    parser.add_argument("--sensitivity", type=float, default=0.467,
+                        help="S = RF/(RF + Ro) at code 4, from bblna_char at tt_027C_1v80 "
+                             "as (1 - rb_code0_ohm/rb_ohm)/(1 - rf_ratio[0])")
     parser.add_argument("--out", default=str(ROOT / "wakefront/trim_table.json"))
     arguments = parser.parse_args()
 

@@ -19,6 +19,7 @@ from .waveform import WaveformError
 
 CODES = range(8)
 MEASURED_CODE = 4
+MATCH_KEYS = ("gamma3", "shunt_ohm", "rsw_ohm", "reactance_ohm", "reactance_per_rb")
 _HERE = Path(__file__).resolve().parent
 
 
@@ -37,11 +38,11 @@ def check_code(code):
 
 
 def side_from_rb(rb, match):
-    """Zin per side = Rsw + Zsh || (gamma3 * 2 RB) + j X."""
+    """Zin per side = Rsw + Zsh || (gamma3 * 2 RB) + j (X0 + X1 RB)."""
     translated = match["gamma3"] * 2 * rb
     shunt = match["shunt_ohm"]
     return complex(match["rsw_ohm"] + shunt * translated / (shunt + translated),
-                   match["reactance_ohm"])
+                   match["reactance_ohm"] + match["reactance_per_rb"] * rb)
 
 
 def rb_from_side(side, match):
@@ -69,10 +70,18 @@ def rb_scale(code, trim_table):
     return sensitivity * ratio + 1 - sensitivity
 
 
+def require(table, keys, name):
+    missing = [key for key in keys if key not in table]
+    if missing:
+        raise WaveformError(f"{name} lacks {', '.join(missing)}")
+
+
 def predict(reflection, frequency, match=None, trim_table=None):
     """Predicted port reflection at each code, from the one at code 4."""
     match = match or load_table("match_table.json")
     trim_table = trim_table or load_table("trim_table.json")
+    require(match, MATCH_KEYS, "match table")
+    require(trim_table, ("rf_ratio", "sensitivity"), "trim table")
     if len(trim_table["rf_ratio"]) != len(CODES):
         raise WaveformError("trim table must hold eight ratios")
     reflection = complex(reflection)
