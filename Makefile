@@ -9,7 +9,6 @@ RECORDS     := records/crossings.toml
 CROSSINGS   := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ss_085C_1v62_rclow,ff_n40C_1v98_rchigh,ff_085C_1v98_rchigh,sf_n40C_1v98,sf_085C_1v98,fs_n40C_1v98,fs_085C_1v98
 SKEWED      := sf_n40C_1v98,sf_085C_1v98,fs_n40C_1v98,fs_085C_1v98
 CORNERS     := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_n40C_1v98
-comma       := ,
 CONFIGS     := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 TYPICAL     := tt_027C_1v80
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,9 +76,7 @@ op_table: deps layout
 	$(PYTHON) tools/op_table.py
 
 trim_span: deps layout
-	for corner in $(subst $(comma), ,$(CORNERS)); do \
-	    signoff sim records/trim_span.toml codes --corner $$corner --out build/trim_span/$$corner; \
-	done
+	signoff sim records/trim_span.toml codes --corner $(CORNERS) -j 4 --out build/trim_span
 
 # ---------------------------------------------------------------- generated tables
 tables:
