@@ -104,6 +104,89 @@ about 12 there, so RF = Ro cannot give both RB near 450 Ω and 13 dB of gain.
 Ro was raised to about 4 kΩ, which lowers S. The code still moves RB by
 −15 % and +10 % at tt.
 
+1.5 Trim reach and gain
+-----------------------
+
+The mixer's input impedance spreads over the corners more than the BBLNA
+can follow. The switch resistance rises at the slow, low-supply corners,
+where the pulse is also narrower, and falls at ff_n40C_1v98. The shunt term
+Zsh compresses the translated resistance, so the real part at the antenna
+port moves by only about 24 Ω for a unit change of ln RB. RB cannot fall
+much below 1/Gm, and a low RF costs gain, because (Gm·RF − 1)·Ro/(RF + Ro)
+vanishes as Gm·RF approaches 1. The CM-sense resistors are therefore 20 kΩ,
+which raises Ro from 4 kΩ to 6.2 kΩ, and the inverters carry 170 µA, which
+raises Gm from 3.4 mS to 4.3 mS. RF4 is 5.4 kΩ and the code sets
+RF = RF4·(0.30 + 0.175·code), which gives S = 0.467 and an RB span of 0.67
+to 1.24 times its code-4 value. The BBLNA gain is 21.5 dB at code 4 and
+14 dB at code 0 at ss_085C_1v62, and the I and Q loads of 8.7 kΩ add 1.2 dB
+at every corner. At the slow corners code 0 is picked and the real part stays
+at 61 to 71 Ω, because a lower RF would take the gain below 21 dB. More reach
+needs more Gm or a lower switch resistance.
+
+The trim model holds a reactance that follows RB (X0 + X1·RB), fitted by
+``tools/match_fit.py``, because the port reactance grows with RB. With a
+constant reactance the predicted S11 at code 0 was 1.4 to 4.7 dB pessimistic.
+It is still 0.7 dB (ss_085C_1v62) to 3.7 dB (tt) pessimistic at code 0 and
+up to 1.3 dB optimistic at code 7, because the reactance grows about three
+times faster than the calculation says.
+
+The tester run at codes 0, 4 and 7 (``make trim_span``, the codes bench on
+the extracted core) gives the reach below. Each entry is S11 and the port
+impedance.
+
+==============  ====================  ====================  ====================  ======
+Corner          Code 0                Code 4                Code 7                Picked
+==============  ====================  ====================  ====================  ======
+tt_027C_1v80    −21.3 dB, 45.3−6.7j   −20.1 dB, 51.2−10.0j  −17.9 dB, 55.1−12.5j  4
+ss_n40C_1v62    −16.6 dB, 61.3−12.1j  −13.8 dB, 67.5−16.9j  −12.3 dB, 71.6−20.5j  0
+ss_085C_1v62    −13.4 dB, 71.0−15.7j  −11.2 dB, 78.0−22.1j  −10.1 dB, 82.4−26.8j  0
+ff_n40C_1v98    −14.1 dB, 34.0−4.4j   −16.8 dB, 38.9−6.5j   −18.3 dB, 42.2−8.1j   7
+==============  ====================  ====================  ====================  ======
+
+The code range spans the corner spread in the sense that the picked code
+moves Zin towards 50 Ω at every corner, and the trim picks the interior code
+4 at tt. At ss_085C_1v62 the −15 dB aim is missed by about 2 dB after trim,
+because −15 dB would need RB of about 215 Ω there, below 1/Gm (about 260 Ω).
+
+1.6 Common-mode loop
+--------------------
+
+The output common mode misses VCM by −19 mV to +34 mV, because the CMFB loop
+gain is 13 to 22 dB (stability bench, every code, both mixer states, with the
+bias block's own current). This is enough because the BBLNA outputs reach the
+gm-cells through coupling capacitors, so the error reaches no later stage.
+It moves the baseband common mode, and with it the switch overdrive, by at
+most 34 mV. The positive error falls at ff_n40C_1v98, where the switches have
+the most overdrive, and at the slow corners the error is negative, which adds
+overdrive.
+
+1.7 Operating points
+--------------------
+
+The operating point of every analog MOS at ss_n40C_1v62 and ff_n40C_1v98 is
+generated into "wakefront operating points" by ``make op_table``, and the
+headroom budget is checked there at ss_n40C_1v62. Every line holds. The on
+switch has 0.425 V of gate drive above its threshold with body effect. The
+least current-source drain voltage is 0.293 V (the BBLNA CMFB tail, XMET).
+The BBLNA NMOS drain sits 0.243 V above its saturation voltage. The line with
+least room is the gm-cell pair: with GBIAS at 0.117 V and its tail at the
+budgeted 0.25 V, 1.253 V of source-gate voltage is available against the
+1.087 V it uses.
+
+Every device that is meant to be saturated and has less than 50 mV of margin
+is one of three kinds, and none of them depends on that margin. The BBLNA
+inverter PMOS (XMPP, XMPN) and their replica XMPD sit 38 to 39 mV below
+threshold at ss_n40C_1v62 and 48 to 50 mV below at ff_n40C_1v98. They are
+sized for gm/Id and run in moderate inversion by design, the replica and the
+common-mode loop set their current, and Vds exceeds Vdsat by more than 1.2 V.
+The eight-unit device of the constant-gm core (xcore_nk) sits 24 and 14 mV
+below threshold, the moderate inversion that its ln(8) current equation
+assumes, and keeps 0.29 V of Vds above Vdsat. The gm-cell input pairs have
+42 mV of overdrive at ss_n40C_1v62 and 61 mV at ff_n40C_1v98. The tail fixes
+their current, a low overdrive only raises gm/Id, and Vds exceeds Vdsat by
+0.83 V. The CMFB sense, translation and error devices run at nA to a few µA
+below threshold by design and keep at least 0.18 V of Vds above Vdsat.
+
 2. Design failures
 ==================
 
@@ -183,6 +266,27 @@ Both BBLNA loops close inside the cell
     code 4 switch states change in ``cells/bblna.spice``, and the
     cancellation holds only without mismatch, so the bench runs at the
     nominal draw alone.
+
+Trim could not centre the match
+    With S = 0.40 and an RF span of 0.63 to 1.26, codes 0 and 7 moved the
+    port by only −3.7 and +2.4 Ω at ss_085C_1v62 (codes bench on the former
+    design). Zsh compresses the RB lever and RB cannot fall below about
+    1/Gm. Ro and Gm were raised and the span widened (section 1.5).
+
+Output common mode −75 mV at ss_n40C_1v62
+    Scaling the PMOS replica with the wider inverter PMOS to 1:40 made the
+    CMFB error pair run unbalanced (bblna_char). The replica stays at
+    7.5 µm, now 1:52.
+
+bblna_char lost its operating point with the bias block
+    After a code change at tt and ss_085C_1v62, direct Newton alone did not
+    converge once the ideal reference was replaced by the bias block. The
+    bench gives node guesses for the BBLNA nodes and allows gmin stepping
+    after the first point.
+
+Stability bench lost its operating point at ss_085C_1v62 and ff_n40C_1v98
+    A ``reset`` between codes re-applied gminsteps=0. The bench alters the
+    source resistors in place instead.
 
 2.3 Bias and gm-cells
 ---------------------

@@ -2,31 +2,21 @@
 # ============================================================================
 # crossings.py -- summary of the block benches at the crossings
 # ============================================================================
-"""Tabulate the figures that the block benches printed at the crossings.
+"""Collect the crossing runs of signoff sim into one Markdown record.
 
-Reads the run logs under each signoff sim folder given, holds every figure
-that a row of the locked limits reads to that row (rows with samples to the
-mismatch runs, the others to the nominal run), and prints the figures of the
-benches that no row reads without a limit.
+The rows are signoff's own: its table and values of each run folder are
+copied, not judged again here. The block benches that no row reads are
+tabulated from their run logs, and a bench or corner that was asked for and
+left no clean run fails the summary.
 """
 
 import argparse
+import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/wakefront.limits.toml"
-
-# Row benches list their figures; the block benches print all they print.
-FIGURES = {
-    "phases": ("gap_ps", "width_ps", "idd_clkgen_ua", "idd_core_ua"),
-    "stability": ("dm_phase_margin_deg", "cm_phase_margin_deg"),
-    "startup": ("current_ratio",),
-    "bblna_char": None,
-    "gm_char": None,
-}
+PRINTED_ONLY = ("bblna_char", "gm_char")
 
 
 def read_figures(text):
@@ -37,175 +27,98 @@ def read_figures(text):
     return figures
 
 
-def limits(path=LIMITS):
-    """Figure name to [(row, min, max, sampled)], for every bench row."""
-    found = {}
-    for spec in tomllib.loads(path.read_text()).get("spec", []):
-        if spec.get("stretch"):
-            continue
-        found.setdefault(spec["figure"], []).append(
-            (spec["name"], spec.get("min"), spec.get("max"), "samples" in spec))
-    return found
+def run_logs(spec, bench):
+    """Corner or sample name to the text of its run log, for one bench."""
+    folder = spec / bench
+    if not folder.is_dir():
+        return {}
+    return {run.name: (run / "run.log").read_text(errors="replace")
+            for run in sorted(folder.iterdir()) if (run / "run.log").is_file()}
 
 
-def judge(value, low, high):
-    if value != value:
-        return "missing"
-    if low is not None and value < low:
-        return "missed"
-    if high is not None and value > high:
-        return "missed"
-    return "met"
+def values_table(spec):
+    """signoff's values.csv with corners across, one line a row."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"crossings: {path} is missing")
+    with path.open(newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise SystemExit(f"crossings: {path} has no rows")
+    lines = ["| Row | Where | Value | Unit |", "|---|---|---|---|"]
+    lines += [f"| {r['row']} | {r['where']} | {r['value']} | {r.get('unit', '')} |" for r in records]
+    return lines
 
 
-def bound(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f">= {low:g}" if low is not None else f"<= {high:g}"
-
-
-def collect(folders):
-    """(bench, corner) to {"nominal": figures, "samples": [figures]}."""
-    runs = {}
-    for folder in folders:
-        spec = Path(folder) / "spec"
-        if not spec.is_dir():
-            raise SystemExit(f"crossings: {spec} is missing")
-        for bench in FIGURES:
-            for run in sorted((spec / bench).glob("*")) if (spec / bench).is_dir() else ():
-                if not run.is_dir():
-                    continue
-                match = re.fullmatch(r"(.+?)(?:_sample_(\d+))?", run.name)
-                corner, sample = match.group(1), match.group(2)
-                log = run / "run.log"
-                text = log.read_text() if log.is_file() else ""
-                # Any ngspice error voids the run, as it does in sign-off
-                figures = {} if re.search(r"(?m)^Error\b", text) else read_figures(text)
-                entry = runs.setdefault((bench, corner), {"nominal": None, "samples": []})
-                if sample is None:
-                    entry["nominal"] = figures
-                else:
-                    entry["samples"].append(figures)
-    if not runs:
-        raise SystemExit("crossings: no runs found")
-    return runs
-
-
-def cell(entry, name):
-    """The nominal value, and the spread over the samples where there are any."""
-    nominal = (entry["nominal"] or {}).get(name, float("nan"))
-    text = "failed" if nominal != nominal else f"{nominal:.4g}"
-    if entry["nominal"] is None:
-        text = "not run"
-    sampled = [figures.get(name, float("nan")) for figures in entry["samples"]]
-    if sampled:
-        valid = [value for value in sampled if value == value]
-        text += (f" ({min(valid):.4g} to {max(valid):.4g} in {len(valid)})"
-                 if valid else " (no sample)")
-        if len(valid) < len(sampled):
-            text += f" {len(sampled) - len(valid)} failed"
-    return nominal, sampled, text
-
-
-def verdicts(bench, name, nominal, sampled, rows):
-    """Row and status for each row that reads this figure."""
-    found = []
-    for row, low, high, sampled_row in rows.get(f"{bench}.{name}", []):
-        if sampled_row and not sampled:
-            continue
-        statuses = {judge(value, low, high) for value in (sampled if sampled_row else [nominal])}
-        status = next(s for s in ("missing", "missed", "met") if s in statuses)
-        found.append(f"{row} {bound(low, high)} {status}")
-    return found
-
-
-def printed_only(bench, corners, runs):
+def printed_only(spec, bench):
     """Figures of a bench without rows, a line each, corners across."""
+    logs = run_logs(spec, bench)
+    corners = list(logs)
+    figures = {corner: read_figures(text) for corner, text in logs.items()}
     names = []
-    failures = 0
     for corner in corners:
-        figures = runs[bench, corner]["nominal"]
-        if not figures:
-            failures += 1
-            continue
-        names += [name for name in figures if name not in names]
-    lines = [f"## {bench}", "", "| Figure | " + " | ".join(corners) + " |",
+        names += [name for name in figures[corner] if name not in names]
+    lines = [f"### {bench}", "", "| Figure | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]
     for name in names:
-        values = []
-        for corner in corners:
-            figures = runs[bench, corner]["nominal"] or {}
-            values.append(f"{figures[name]:.4g}" if name in figures else "absent")
+        values = [f"{figures[c][name]:.4g}" if name in figures[c] else "absent" for c in corners]
         lines.append(f"| {name} | " + " | ".join(values) + " |")
-    for corner in corners:
-        if not runs[bench, corner]["nominal"]:
-            lines.append(f"| run failed | {corner} |")
-    return lines + [""], failures
+    return lines + [""]
 
 
-def summary(runs, rows):
-    lines = []
-    failures = 0
-    for bench, names in FIGURES.items():
-        corners = sorted(corner for name, corner in runs if name == bench)
-        if not corners:
-            continue
-        if names is None:
-            found, failed = printed_only(bench, corners, runs)
-            lines += found
-            failures += failed
-            continue
-        lines += [f"## {bench}", "",
-                  "| Corner | " + " | ".join(names) + " | Rows |",
-                  "|---|" + "---|" * len(names) + "---|"]
+def lost_runs(spec, benches, corners):
+    """Bench and corner pairs with no run log, or one that holds an ngspice error."""
+    lost = []
+    for bench in benches:
+        logs = run_logs(spec, bench)
         for corner in corners:
-            entry = runs[bench, corner]
-            texts, judged = [], []
-            for name in names:
-                nominal, sampled, text = cell(entry, name)
-                texts.append(text)
-                found = verdicts(bench, name, nominal, sampled, rows)
-                judged += found
-                failures += sum(not item.endswith(" met") for item in found)
-                if "failed" in text or "not run" in text or "no sample" in text:
-                    failures += 1
-            lines.append(f"| {corner} | " + " | ".join(texts) + " | "
-                         + ("; ".join(judged) or "printed only") + " |")
-        lines.append("")
-    return "\n".join(lines), failures
-
-
-def absent(runs, corners, sampled):
-    """Runs that were asked for and left nothing behind."""
-    lost = [f"{bench} at {corner}" for bench in FIGURES for corner in corners
-            if (runs.get((bench, corner)) or {}).get("nominal") is None]
-    lost += [f"phases samples at {corner}" for corner in sampled
-             if not (runs.get(("phases", corner)) or {}).get("samples")]
+            text = logs.get(corner)
+            if text is None:
+                lost.append(f"{bench} at {corner}: no run")
+            elif re.search(r"(?m)^Error\b", text):
+                lost.append(f"{bench} at {corner}: ngspice error")
     return lost
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folders", nargs="+", help="signoff sim --out folders")
-    parser.add_argument("--corners", default="", help="corners every bench ran at")
-    parser.add_argument("--sampled", default="", help="corners of the phases mismatch runs")
-    parser.add_argument("--out", help="file for the summary table")
+    parser.add_argument("--nominal", required=True, help="signoff sim folder of the nominal runs")
+    parser.add_argument("--mismatch", required=True, help="signoff sim folder of the mismatch runs")
+    parser.add_argument("--benches", required=True, help="benches of the nominal runs")
+    parser.add_argument("--corners", required=True, help="corners of the nominal runs")
+    parser.add_argument("--out", required=True, help="file for the record")
     arguments = parser.parse_args()
 
-    runs = collect(arguments.folders)
-    text, failures = summary(runs, limits())
-    lost = absent(runs, [c for c in arguments.corners.split(",") if c],
-                  [c for c in arguments.sampled.split(",") if c])
+    nominal = Path(arguments.nominal) / "spec"
+    mismatch = Path(arguments.mismatch) / "spec"
+    benches = [b for b in arguments.benches.split(",") if b]
+    corners = [c for c in arguments.corners.split(",") if c]
+
+    lines = ["# Crossings", "",
+             "Generated by tools/crossings.py (make crossings) from the signoff sim runs;",
+             "never edited by hand.", ""]
+    for title, spec in (("Nominal", nominal), ("Mismatch", mismatch)):
+        table = spec / "table.md"
+        if not table.is_file():
+            raise SystemExit(f"crossings: {table} is missing")
+        lines += [f"## {title}: signoff's rows", "", table.read_text().strip(), "",
+                  *values_table(spec), ""]
+    lines += ["## Block benches without rows", ""]
+    for bench in PRINTED_ONLY:
+        if bench in benches:
+            lines += printed_only(nominal, bench)
+
+    lost = lost_runs(nominal, benches, corners)
     if lost:
-        text += "\n## Runs missing\n\n" + "\n".join(f"- {item}" for item in lost) + "\n"
-        failures += len(lost)
-    if arguments.out:
-        Path(arguments.out).write_text(text + "\n")
+        lines += ["## Runs lost", "", *(f"- {item}" for item in lost), ""]
+    text = "\n".join(lines) + "\n"
+    Path(arguments.out).write_text(text)
     print(text)
-    if failures:
-        print(f"crossings: {failures} figures missed or missing", file=sys.stderr)
-        sys.exit(1)
+    if lost:
+        print(f"crossings: {len(lost)} runs lost", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
