@@ -228,6 +228,10 @@ def main():
         (data,) = simulate([tester], base, vdd, header, netlist)
         (voltage,), (current,) = port_phasors(data, tester, [main_rf])
         untrimmed = measure.reflection(voltage, current)
+        # one tone carries no intermodulation onto the image bin
+        (tester_i,), (tester_q,) = output_phasors(data, tester, [OFFSET_MAIN])
+        print(f"# image rejection of the tester tone alone: "
+              f"{measure.image_rejection_db(tester_i, tester_q):.2f} dB")
         code, predictions = trim.pick_code(untrimmed, main_rf)
         print(f"s11_untrimmed_db = {20 * math.log10(abs(untrimmed)):.3f}")
         print(f"trim_code = {code}")
