@@ -446,3 +446,55 @@ ss_085C_1v62      49.69 / 49.80    49.95 / 50.07    85.2
 ff_n40C_1v98      49.43 / 49.50    49.55 / 49.63    45.4
 sf_n40C_1v98      50.05 / 50.10    50.19 / 50.25    37.9
 ================  ===============  ===============  ===========
+
+4. Open design targets
+======================
+
+Two design targets are not met, although the rows of the specification are.
+Neither counts as a missed limit, so neither stands in ``signoff/pending``.
+
+4.1 Power at tt
+---------------
+
+The front end draws 7.34 mW at tt_027C_1v80 against the design ceiling of
+7 mW (the limit is 8 mW). The extracted core added 0.46 mW in the core and
+0.17 mW in clkgen, which drives the core's CK and CKB wiring, and the wider
+trim reach of section 1.5 added 0.55 mW in the BBLNAs. The attempts below
+were run on the phases and bblna_char benches with the extracted core and
+were not kept.
+
+=================================================  ============  =============================================
+Attempt                                            Saving        Why it was not kept
+=================================================  ============  =============================================
+BBLNA inverters of 16 NMOS fingers and 350 µm      0.27 mW       RB rose by 9.5 % and the code-0 gain fell by
+PMOS (150 µA)                                                    0.9 dB at ss_085C_1v62, the corner whose match
+                                                                 and gain are already the poorest
+Clock buffer stages 3 and 4 about 20 % smaller     0.10 mW       the CK and CKB duty then spread over 1.1 %
+(final NMOS 5, 4.7 and 4.5 µm tried)                             across the corners and left the 50 ± 0.5 %
+                                                                 budget at one end or the other
+=================================================  ============  =============================================
+
+Together the two would still leave about 6.97 mW with no margin. The
+remaining lever is the core layout itself: the gate nets carry 24 fF against
+the 10 fF estimated, and the shaper nodes about 37 fF a slice, most of it
+in the long vertical run from the logic to the switches. A floorplan with
+the drivers beside the switches is estimated to save 0.1 to 0.2 mW.
+
+4.2 Match at ss_085C_1v62
+-------------------------
+
+S11 after trim is −13.4 dB at ss_085C_1v62 against an aim of −15 dB (the
+limit is −9 dB). Section 1.5 gives the reason: the trim already picks code 0
+there, and −15 dB would need RB below 1/Gm. Shrinking the spread of the
+mixer itself, the switch resistance at low supply and the narrower pulse at
+ss, is the lever that is left.
+
+4.3 Image rejection margin
+--------------------------
+
+The trimmed run reads 34.8 dB of image rejection at tt and 30.3 dB at
+ff_n40C_1v98, against limits of 30 and 25 dB. With a conversion gain of 34
+to 37 dB at those corners, the third-order products of the bench's four
+−45 dBm tones fall on the image bins and set the reading, as in section 2.4.
+The frontend bench prints the image rejection of the single tester tone
+beside it, which carries no intermodulation.
