@@ -130,9 +130,9 @@ It is still 0.7 dB (ss_085C_1v62) to 3.7 dB (tt) pessimistic at code 0 and
 up to 1.3 dB optimistic at code 7, because the reactance grows about three
 times faster than the calculation says.
 
-The tester run at codes 0, 4 and 7 (``make trim_span``, the codes bench on
-the extracted core) gives the reach below. Each entry is S11 and the port
-impedance.
+The tester run at codes 0, 4 and 7 gives the reach below, from the
+``make trim_span`` run of 2026-12-21 on the cells of commit ad4aa53, with the
+extracted core. Each entry is S11 and the port impedance.
 
 ==============  ====================  ====================  ====================  ======
 Corner          Code 0                Code 4                Code 7                Picked
@@ -142,6 +142,11 @@ ss_n40C_1v62    −16.6 dB, 61.3−12.1j  −13.8 dB, 67.5−16.9j  −12.3 dB, 
 ss_085C_1v62    −13.4 dB, 71.0−15.7j  −11.2 dB, 78.0−22.1j  −10.1 dB, 82.4−26.8j  0
 ff_n40C_1v98    −14.1 dB, 34.0−4.4j   −16.8 dB, 38.9−6.5j   −18.3 dB, 42.2−8.1j   7
 ==============  ====================  ====================  ====================  ======
+
+The same runs give a conversion gain at codes 0, 4 and 7 of 24.5, 34.1 and
+36.7 dB at tt, 22.4, 32.0 and 34.8 dB at ss_085C_1v62, and 25.5, 35.3 and
+37.8 dB at ff_n40C_1v98, so the code that centres the match at the slow
+corners is also the one of least gain.
 
 The code range spans the corner spread in the sense that the picked code
 moves Zin towards 50 Ω at every corner, and the trim picks the interior code
@@ -370,6 +375,61 @@ Gate wiring differed by slice from 21.4 to 23.7 fF
     BB tracks that spanned only four slice pitches made each gate tee cross
     two to eight tracks. Every track now runs the whole row, which gives
     23.3 to 23.8 fF, slice 0 being about 2 % low at the row's end.
+
+2.6 Corner crossings
+--------------------
+
+The shortest bench of each block was run by ``make crossings`` at ten
+crossings: ss at −40 °C with 1.98 V, ff at 85 °C with 1.62 V, ss transistors
+with low-resistance, low-capacitance passives at 1.62 V and ff transistors
+with high-resistance, high-capacitance passives at 1.98 V, each at both
+temperatures, and sf and fs at both temperatures at 1.98 V with low
+passives. Slow transistors run at the low supply and fast ones at the high
+supply, the ends at which each kind is already worst, and 1.98 V is the
+worst supply for the phase gap. The phases bench ran on the extracted core
+with 20 mismatch samples at sf and fs. The figures below are from the run of
+2026-12-21 on the cells of commit ad4aa53, recorded in
+``records/crossings.md``.
+
+=====================  =======  =========  =========  ==========  =======
+Crossing               Gap, ps  DM margin  CM margin  CM error,   Start-up
+                                deg        deg        mV          ratio
+=====================  =======  =========  =========  ==========  =======
+ss_n40C_1v98           42.2     69.3       50.5       +4          1.000
+ff_085C_1v62           58.7     73.0       94.1       +27         1.000
+ss_n40C_1v62_rclow     75.3     67.9       49.3       −20         1.000
+ss_085C_1v62_rclow     85.2     70.6       94.9       −11         1.000
+ff_n40C_1v98_rchigh    45.4     72.1       71.7       +37         1.000
+ff_085C_1v98_rchigh    42.2     73.7       93.5       +51         1.000
+sf_n40C_1v98           37.9     no run     no run     +30         1.000
+sf_085C_1v98           45.2     71.0       92.6       +37         1.000
+fs_n40C_1v98           40.1     no run     no run     +1          1.000
+fs_085C_1v98           49.4     70.4       93.7       +12         1.000
+=====================  =======  =========  =========  ==========  =======
+
+Every row that ran held. The least gap is at sf_n40C_1v98. Slow NMOS and
+fast PMOS hold each clock high about 0.6 % longer than at ff_n40C_1v98,
+which takes about 5 ps from the gap, and the shaper loses about 2 ps more.
+The least CM phase margin, 49.3°, is with low passives at ss_n40C_1v62. The
+CM error column is from bblna_powerup, a transient of the bias block and one
+BBLNA from a 20 µs supply ramp, which matches the DC figure of the stability
+bench wherever both ran. The gm-cell weight ratio stays within 0.7063 to
+0.7087 at every crossing.
+
+Stability and bblna_char find no operating point at sf_n40C_1v98
+    Both benches start from direct Newton iteration with node guesses made
+    for the sign-off corners, and stability also fails at fs_n40C_1v98.
+    The power-up transient settles in the working state at both crossings
+    (CM error +30 and +1 mV, 389 and 457 µA), so the block works there. A
+    free operating point with gmin and source stepping found a second DC
+    solution of bblna_char at sf_n40C_1v98 with the outputs at 1.39 V, which
+    the power-up does not reach. Five changes to the stability bench were
+    tried: gmin and source stepping from the first point, no node guesses,
+    guesses between the corners, a longer iteration limit, and the same
+    with a shunt conductance. None found the point at both crossings, and
+    four of them lost it at a sign-off corner, so the bench is unchanged,
+    the loops at these two crossings stay unshown, and the case is listed
+    in ``signoff/pending``.
 
 3. Mixer core layout
 ====================

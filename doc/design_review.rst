@@ -97,6 +97,28 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        independent draws and pass each path's gain, RB and weight to the
        model.
      - Still to come: the model bench (listed in ``signoff/pending``).
+   * - R2
+     - high
+     - At code 4 Re(Zin) at the port was 52.6 Ω at tt, 67.3 and 78.1 Ω at
+       the ss corners and 40.1 Ω at ff, and the whole code range moved S11
+       by 0.5 to 3.3 dB, so the trim picked an end code at three corners.
+     - Ro raised to 6.2 kΩ and Gm to 4.3 mS, RF = RF4·(0.30 + 0.175·code),
+       S = 0.467, and a trim model whose reactance follows RB. The code now
+       moves Re(Zin) by 8 to 11 Ω at every corner and the trim picks code 4
+       at tt. At ss_085C_1v62 S11 after trim is −13.4 dB against the aim of
+       −15 dB, because more reach would need RB below 1/Gm.
+     - Exists: ``make trim_span`` (tester run at codes 0, 4 and 7 at every
+       corner, in the design notes), frontend s11_db, s11_untrimmed_db,
+       trim_code and zin_real_ohm, ``tests/test_trim.py``.
+   * - R3
+     - medium
+     - Conversion gain was 20.15 dB at ss_085C_1v62, under 3 dB of margin
+       before extraction and before the trim lowers RB there.
+     - BBLNA gain raised by 8 dB at code 4 with the match change of R2, and
+       I and Q loads of 8.7 kΩ. The least gain at the picked code is
+       22.4 dB (ss_085C_1v62, extracted core). Power at tt is 7.34 mW,
+       over the 7 mW ceiling, as recorded in the design notes.
+     - Exists: frontend gain_i_db, gain_q_db and power_mw at every corner.
    * - R4
      - medium
      - At 5fs the port is about 26 Ω, so its voltage is about 3 dB below the
@@ -117,9 +139,13 @@ this release or is still to come, and open items stand in ``signoff/pending``.
    * - R6
      - medium
      - No block had been run at the crossings that the ranges allow.
-     - Each block's shortest bench at ten crossings, outside CI.
-     - Exists: ``make crossings`` with ``records/crossings.toml``, results in
-       the design notes.
+     - Each block's shortest bench at ten crossings, outside CI. Every row
+       that ran held. At sf_n40C_1v98 and fs_n40C_1v98 the stability bench
+       finds no operating point, while a power-up transient of the BBLNA
+       settles in its working state there. That case is listed in
+       ``signoff/pending``.
+     - Exists: ``make crossings`` with ``records/crossings.toml`` and its
+       record ``records/crossings.md``, results in the design notes.
    * - R7
      - medium
      - The least gap was 30.7 ps at sf_n40C_1v98 on the schematic, and
@@ -129,6 +155,16 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        and sf_n40C_1v98 is kept as rows of the project's own configuration.
      - Exists: ``signoff/phases_sf.toml`` in CI (nominal and 20 samples),
        sf and fs in ``make crossings``.
+   * - R8
+     - low
+     - Stability ran at code 4 with an ideal 10 µA reference, and the output
+       common mode missed VCM by −20 to +33 mV.
+     - The stability bench runs every code with the mixer side open and
+       closed, fed from the bias block, and prints the worst margins. The CM
+       error reaches no later stage through the coupling capacitors, as the
+       design notes explain.
+     - Exists: stability at every corner (worst CM margin 51.3° at
+       ss_n40C_1v62).
    * - R9
      - medium
      - The extracted wiring loads the pulse-start path, so the gap rose to

@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-PRINTED_ONLY = ("bblna_char", "gm_char")
+PRINTED_ONLY = ("bblna_char", "gm_char", "bblna_powerup")
 
 
 def read_figures(text):
