@@ -68,8 +68,8 @@ blocks: layout
 # A missed row must not stop the summary, which fails on any lost run.
 crossings: deps layout
 	rm -rf build/crossings
-	signoff sim $(RECORDS) phases stability startup bblna_char gm_char bblna_powerup --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/nominal || true
-	signoff sim $(RECORDS) phases --corner $(SKEWED) --samples 20 -j 2 --out build/crossings/mismatch || true
+	signoff sim $(RECORDS) phases stability startup bblna_char gm_char bblna_powerup --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/nominal || true
+	signoff sim $(RECORDS) phases --corner $(SKEWED) --samples 20 -j 4 --out build/crossings/mismatch || true
 	$(PYTHON) tools/crossings.py --nominal build/crossings/nominal --mismatch build/crossings/mismatch \
 	    --benches phases,stability,startup,bblna_char,gm_char,bblna_powerup --corners $(CROSSINGS) --out records/crossings.md
 
