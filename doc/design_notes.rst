@@ -407,7 +407,9 @@ fs_n40C_1v98           40.1     no run     no run     +1          1.000
 fs_085C_1v98           49.4     70.4       93.7       +12         1.000
 =====================  =======  =========  =========  ==========  =======
 
-Every row that ran held. The least gap is at sf_n40C_1v98. Slow NMOS and
+Every row that ran held. The least gap is at sf_n40C_1v98, and over 20
+mismatch samples it is 31.8 ps there, 39.2 ps at sf_085C_1v98, 34.6 ps at
+fs_n40C_1v98 and 43.3 ps at fs_085C_1v98. Slow NMOS and
 fast PMOS hold each clock high about 0.6 % longer than at ff_n40C_1v98,
 which takes about 5 ps from the gap, and the shaper loses about 2 ps more.
 The least CM phase margin, 49.3°, is with low passives at ss_n40C_1v62. The
