@@ -10,12 +10,11 @@ Q at the tester tone.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from . import FS_HZ, trim
-from .frontend import OFFSET_MAIN, PERIOD_S, Run, output_phasors, port_phasors, simulate
+from .frontend import (OFFSET_MAIN, PERIOD_S, Run, output_phasors, port_phasors, signoff_environment,
+                       simulate)
 from .measure import Z0_OHM, gain_db, reflection
 from .waveform import WaveformError
 
@@ -24,10 +23,7 @@ CODES = (0, trim.MEASURED_CODE, 7)
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        base = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, base, vdd = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"codes: environment incomplete: {error}", file=sys.stderr)
         return 2

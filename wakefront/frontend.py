@@ -211,12 +211,15 @@ def output_phasors(data, run, offsets):
     return in_phase, quadrature
 
 
+def signoff_environment():
+    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        base = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, base, vdd = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"frontend: environment incomplete: {error}", file=sys.stderr)
         return 2
