@@ -96,7 +96,8 @@ Three rows have no figure yet, because they need the real-number model:
 the fs rejection over 30 mismatch samples, the noise figure and the model's
 agreement with the transistors. They stand in `signoff/pending` with every
 part not built yet, and the last line of the main configuration's run is
-SIGNOFF OPEN. The other two configurations end in SIGNOFF PASS.
+SIGNOFF OPEN. The list also holds one case of the corner crossings, where
+the stability bench finds no operating point (design notes, section 2.6). The other two configurations end in SIGNOFF PASS.
 
 ## 2 Use
 
