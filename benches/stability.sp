@@ -163,6 +163,16 @@ foreach source 1.1k 1g
     let level = (1 - bit2) * $supply
     alter vc2 = $&level
 
+    * Gmin stepping can also reach a state with the outputs near VDD, so
+    * each code's point is held to VCM before its loops are read.
+    op
+    let outcm = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+    if abs(outcm) > 100
+      echo "code $code, source $source: output common mode $&outcm mV off VCM"
+      print output_common_mode_fault
+    end
+    destroy $curplot
+
     * differential, antisymmetric probes read on the positive side
     alter vdp acmag =  1
     alter vdn acmag = -1
