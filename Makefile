@@ -15,7 +15,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
 CORE_GDS    := build/layout/mixer_core.gds
 
-.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks crossings op_table trim_span tables clean
+.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks crossings op_table trim_span sweeps waves plots tables clean
 
 all: test
 
@@ -78,6 +78,15 @@ op_table: deps layout
 
 trim_span: deps layout
 	signoff sim records/trim_span.toml codes --corner $(CORNERS) -j 4 --out build/trim_span
+
+sweeps: deps layout
+	signoff sim records/sweeps.toml sweeps --corner $(CORNERS) --samples 0 -j 4 --out build/sweeps
+
+waves: deps layout
+	signoff sim records/waves.toml gates --corner tt_027C_1v80 --samples 0 --out build/waves
+
+plots: deps
+	$(PYTHON) tools/datasheet_plots.py
 
 # ---------------------------------------------------------------- generated tables
 tables:

@@ -23,7 +23,7 @@ CODES = (0, trim.MEASURED_CODE, 7)
 
 def main():
     try:
-        header, netlist, base, vdd = signoff_environment()
+        header, netlist, base, vdd, _ = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"codes: environment incomplete: {error}", file=sys.stderr)
         return 2

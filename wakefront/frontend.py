@@ -16,7 +16,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import FS_HZ, balun, measure, trim
+from . import FS_HZ, balun, measure, model_bench, trim
+from .model import ModelError
 from .waveform import WaveformError, fit_baseband, fit_tones, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +28,7 @@ PERIOD_S       = 1 / FS_HZ
 CLOCK_PERIOD_S = PERIOD_S / 4
 CLOCK_EDGE_S   = 40e-12
 SETTLE_S       = 20 * PERIOD_S
-TONE_DBM       = -45.0       # a tone; higher levels put third-order products on image bins
+TONE_DBM       = -55.0       # a tone; small-signal, so third-order products stay off the image bins
 OUTPUT_LOAD_F  = 0.5e-12
 MAX_STEP_S     = 10e-12
 
@@ -212,14 +213,15 @@ def output_phasors(data, run, offsets):
 
 
 def signoff_environment():
-    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    """Header, netlist, run folder, supply and temperature that signoff gives a command bench."""
     return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
 
 
 def main():
     try:
-        header, netlist, base, vdd = signoff_environment()
+        header, netlist, base, vdd, temp_c = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"frontend: environment incomplete: {error}", file=sys.stderr)
         return 2
@@ -246,7 +248,12 @@ def main():
         rf_tones = [3 * FS_HZ + offset for offset in offsets] + [5 * FS_HZ + OFFSET_H5]
         trimmed = Run("trimmed", code, rf_tones, 256 * PERIOD_S)
         fs_run = Run("fs", code, [FS_HZ + OFFSET_MAIN], 64 * PERIOD_S)
-        data, fs_data = simulate([trimmed, fs_run], base, vdd, header, netlist)
+        started = [(run, *start(run, base, vdd, header, netlist)) for run in (trimmed, fs_run)]
+
+        # the model at this corner and code, from its own block benches
+        _, estimate, _, _, _ = model_bench.estimate(base / "model", header, netlist, vdd, temp_c, code=code)
+
+        data, fs_data = [finish(run, process, folder, saved) for run, process, folder, saved in started]
 
         voltages, currents = port_phasors(data, trimmed, rf_tones)
         in_phase, quadrature = output_phasors(data, trimmed, offsets + [OFFSET_H5])
@@ -278,7 +285,13 @@ def main():
         main_responses = (measure.gain_db(in_phase[main], waves[main]),
                           measure.gain_db(quadrature[main], waves[main]))
         print(f"fs_rejection_db = {measure.fs_rejection_db(main_responses, fs_responses):.3f}")
-    except (WaveformError, OSError) as error:
+
+        print(f"# model at code {code}: gain I {estimate['gain_i_db']:.3f} dB, "
+              f"Q {estimate['gain_q_db']:.3f} dB, S11 {estimate['s11_db']:.2f} dB")
+        error_db = max(abs(estimate["gain_i_db"] - gains[main][0]),
+                       abs(estimate["gain_q_db"] - gains[main][1]))
+        print(f"model_error_db = {error_db:.3f}")
+    except (WaveformError, ModelError, OSError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,590 @@
+# ============================================================================
+# blocks.py -- block benches that feed the real-number model
+# ============================================================================
+"""Short block simulations whose results parameterise the real-number model.
+
+Three decks run in one corner and sample, each a separate ngspice process
+that includes signoff's header and netlist:
+
+* baseband: the four BBLNAs, six gm-cells, I/Q load and bias of the top,
+  each baseband node driven through the mixer's source resistance, with the
+  node admittance, path transfer and .noise of every trim code;
+* switches: the extracted mixer core clocked by driven CK, CKB and enable
+  windows, with the RF side and every baseband node held by sources, so the
+  current of each node source gives each switch's conductance in time;
+* two_tone: the baseband chain driven in the 3fs pattern by two tones, for
+  the third-order intercept of the BBLNA and gm-cell chain.
+
+Each deck draws its own mismatch from the sample's seed. The baseband deck
+holds every path in one netlist, so every BBLNA and gm-cell has its own draw.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import FS_HZ, balun
+from .waveform import WaveformError, fit_tones, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "wakefront.spice"
+
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set num_threads=1"]
+
+# ---------------------------------------------------------------- bench constants
+OFFSET_HZ       = FS_HZ / 64      # baseband offset of the wanted tone
+PERIOD_S        = 1 / FS_HZ
+CODES           = range(8)
+MIXER_SIDE_OHM  = 570.0           # R's/(2x) of the mixer seen from a node, x = 0.11
+COUPLING_F      = 1e-6
+OUTPUT_LOAD_F   = 0.5e-12
+# A BBLNA node this far off VCM voids the code, because a latched loop sits
+# near a rail. Mismatch alone moved one output pair 160 mV below VCM at
+# ss_n40C_1v62, so the bench prints the largest offset of each run.
+NODE_LIMIT_V    = 0.25
+
+# switch deck
+CLOCK_EDGE_S    = 40e-12
+WINDOW_EDGE_S   = 80e-12
+WINDOW_LEAD_S   = 265e-12         # enable opens this far ahead of its clock half
+WINDOW_LAG_S    = 120e-12         # and closes this far after it
+CLOCK_OHM       = 100.0
+WINDOW_OHM      = 300.0
+PROBE_V         = 0.02            # RF sides held at VCM +/- this
+SWITCH_STEP_S   = 10e-12
+SWITCH_SETTLE_S = 500e-12         # after the first clock edge, before the measured period
+
+# two-tone deck
+TONE_OFFSETS_HZ = (FS_HZ / 64, FS_HZ / 64 + FS_HZ / 256)
+TONE_D0_V       = 5e-3            # each tone at D0, about -40 dBm at the antenna
+TWO_TONE_SETTLE = 64 * PERIOD_S
+TWO_TONE_WINDOW = 256 * PERIOD_S
+TWO_TONE_STEP_S = 1e-9
+
+
+class NotWorking(WaveformError):
+    """The deck converged, but a loop sits outside its working state."""
+
+
+# ---------------------------------------------------------------- netlist pieces
+def join_continuations(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def baseband_subckt():
+    """The top's BBLNA, gm-cell, load and bias instances as subckt baseband.
+
+    The lines are taken from cells/wakefront.spice as they stand, so the
+    recombination signs and the wiring are those of the product.
+    """
+    lines = join_continuations(TOP.read_text())
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", "wakefront"]]
+    if len(starts) != 1:
+        raise WaveformError(f"{TOP}: expected one .subckt wakefront")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".ends":
+            break
+        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() not in ("clkgen", "mixer_core"):
+            body.append(line)
+    kinds = [line.split()[-1].lower() for line in body]
+    for kind, count in (("bblna", 4), ("gm_w100", 2), ("gm_w071", 4), ("iq_load", 1), ("bias", 1)):
+        if kinds.count(kind) != count:
+            raise WaveformError(f"{TOP}: expected {count} {kind}, found {kinds.count(kind)}")
+    ports = " ".join([f"bb{node}" for node in range(8)] +
+                     ["IP", "IN", "QP", "QN", "TRIM0", "TRIM1", "TRIM2", "VDD", "VSS"])
+    return [f".subckt baseband {ports}"] + body + [".ends baseband"]
+
+
+def hold_capacitors(netlist):
+    """Capacitors from each BB node to VSS in the mixer core of ``netlist``.
+
+    The lines are copied onto the bench's nodes bb0..bb7, so the baseband deck
+    loads each node with the core's own CH and wiring capacitance.
+    """
+    lines = join_continuations(Path(netlist).read_text())
+    inside = False
+    found = {node: [] for node in range(8)}
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == "mixer_core"
+            continue
+        if tokens[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or len(tokens) < 4:
+            continue
+        first, second = tokens[1].upper(), tokens[2].upper()
+        capacitor = tokens[0][0] in "cC" or "cap_mim" in line.lower()
+        if not capacitor or "VSS" not in (first, second):
+            continue
+        other = second if first == "VSS" else first
+        match = re.fullmatch(r"BB([0-7])", other)
+        if match:
+            node = int(match.group(1))
+            name = f"{tokens[0]}_hold{node}"
+            found[node].append(" ".join([name, f"bb{node}", "0"] + tokens[3:]))
+    empty = [node for node, items in found.items() if not items]
+    if empty:
+        raise WaveformError(f"{netlist}: no hold capacitor found on BB{empty}")
+    return [line for node in range(8) for line in found[node]]
+
+
+# ---------------------------------------------------------------- running ngspice
+def run_deck(name, text, folder):
+    """Run one deck in ``folder``; its output, with its messages apart so
+    that they cannot break an echoed line, is returned after the checks."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    log_path, message_path = folder / f"{name}.log", folder / f"{name}.err"
+    with log_path.open("w") as log, message_path.open("w") as messages:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                              stderr=messages, env=environment).returncode
+    log = log_path.read_text(errors="replace")
+    both = log + message_path.read_text(errors="replace")
+    if code != 0:
+        raise WaveformError(f"{name}: ngspice exit {code}, see {folder}")
+    for pattern in (r"(?im)^\s*error", r"Transient op started", r"(?i)timestep too small",
+                    r"(?i)no convergence", r"(?i)singular matrix"):
+        if re.search(pattern, both):
+            raise WaveformError(f"{name}: ngspice output matches '{pattern}', see {folder}")
+    return log
+
+
+def echoed(log, names):
+    """Values printed as ``name = number``; every name must be there once."""
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise WaveformError(f"{match.group(1)} printed twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise WaveformError(f"unparsed value in: {line.strip()}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise WaveformError(f"missing from the log: {', '.join(missing[:5])}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise WaveformError(f"{name} is {value}")
+    return values
+
+
+def header_lines(title, header, netlist):
+    return [f"* {title}", f".include {header}", f".include {netlist}"]
+
+
+def trim_lines(code, vdd):
+    return [f"Vtrim{bit} trim{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(3)]
+
+
+def alter_code(code, vdd):
+    return [f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0}" for bit in range(3)]
+
+
+def mixer_side_lines(netlist):
+    """Each node: AC-coupled drive through the mixer's source resistance.
+
+    The resistor is noiseless, because the model adds the source and switch
+    noise of the mixer itself.
+    """
+    lines = []
+    for node in range(8):
+        lines += [
+            f"Vdrv{node} drv{node} 0 dc 0 ac 0",
+            f"Ccpl{node} drv{node} cpl{node} {COUPLING_F:g}",
+            f"Rmix{node} cpl{node} mix{node} {MIXER_SIDE_OHM:g} noisy=0",
+            f"Vnode{node} mix{node} bb{node} 0",
+        ]
+    return lines + hold_capacitors(netlist)
+
+
+# ---------------------------------------------------------------- baseband deck
+def nodesets():
+    """Working-state guesses, as in bblna_char and gm_char.
+
+    The decks allow gmin stepping but no source stepping and no transient
+    operating point, so the bias block and the four loops need these to
+    settle in their working state at every corner and sample.
+    """
+    base = "xbase"
+    guesses = {
+        f"{base}.xbias.pgate": "{vdd-1.2}", f"{base}.xbias.ngate": "0.72",
+        f"{base}.xbias.xstart": "0.03", f"{base}.xbias.vref": "0.71",
+        f"{base}.pbias": "{vdd-1.2}", f"{base}.gbias": "0.15", f"{base}.nbias": "0.76",
+        f"{base}.vcm": "0.35", "ip": "0.3", "in": "0.3", "qp": "0.3", "qn": "0.3",
+    }
+    for node in range(8):
+        guesses[f"bb{node}"] = guesses[f"mix{node}"] = guesses[f"cpl{node}"] = "0.35"
+    for path in range(4):
+        amplifier = f"{base}.xbb{path}"
+        guesses.update({
+            f"{base}.d{path}p": "0.35", f"{base}.d{path}n": "0.35",
+            f"{amplifier}.sense": "0.35", f"{amplifier}.tail": "0.54",
+            f"{amplifier}.vp": "{vdd-0.86}", f"{amplifier}.sa": "{vdd-0.66}",
+            f"{amplifier}.sb": "{vdd-0.66}", f"{amplifier}.eb": "{vdd-1.04}",
+        })
+    for cell in ("xgi0", "xgi1", "xgi3", "xgq2", "xgq1", "xgq3"):
+        guesses[f"{base}.{cell}.tail"] = "1.2"
+    items = [f"v({node})={value}" for node, value in guesses.items()]
+    return [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
+
+
+def baseband_deck(header, netlist, vdd, codes, offset_hz=OFFSET_HZ):
+    lines = header_lines("model bench: baseband chain, every trim code", header, netlist)
+    lines += baseband_subckt()
+    lines += [f"VDD vdd 0 {vdd}"] + trim_lines(codes[0], vdd) + mixer_side_lines(netlist)
+    nodes = " ".join(f"bb{node}" for node in range(8))
+    lines += [f"Xbase {nodes} ip in qp qn trim0 trim1 trim2 vdd 0 baseband"]
+    lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
+    lines += nodesets() + [".options gminsteps=10 srcsteps=0", ".control", "optran 0 1 0 0 1u 0"]
+
+    names = []
+    frequency = f"{offset_hz:.9g}"
+    for code in codes:
+        lines += alter_code(code, vdd) + ["op"]
+        tag = f"c{code}"
+        lines.append(f"let {tag}_vcm = v(xbase.vcm)")
+        lines.append(f"echo \"{tag}_vcm = $&{tag}_vcm\"")
+        names.append(f"{tag}_vcm")
+        for path in range(4):
+            for end, node in (("p", f"xbase.d{path}p"), ("n", f"xbase.d{path}n"), ("i", f"bb{path}"),
+                              ("j", f"bb{path + 4}")):
+                lines.append(f"let {tag}_cm{path}{end} = v({node})")
+                lines.append(f"echo \"{tag}_cm{path}{end} = $&{tag}_cm{path}{end}\"")
+                names.append(f"{tag}_cm{path}{end}")
+        lines.append(f"let {tag}_idd = -i(vdd)")
+        lines.append(f"echo \"{tag}_idd = $&{tag}_idd\"")
+        names.append(f"{tag}_idd")
+
+        # one path driven at a time, differentially
+        for path in range(4):
+            plus, minus = path, path + 4
+            lines += [f"alter @vdrv{plus}[acmag] = 0.5", f"alter @vdrv{minus}[acmag] = 0.5",
+                      f"alter @vdrv{minus}[acphase] = 180",
+                      f"ac lin 1 {frequency} {frequency}"]
+            probes = {
+                "vp": f"v(bb{plus})", "vn": f"v(bb{minus})",
+                "ip": f"i(vnode{plus})", "in": f"i(vnode{minus})",
+                "d": f"v(xbase.d{path}p) - v(xbase.d{path}n)",
+                "i": "v(ip) - v(in)", "q": "v(qp) - v(qn)",
+            }
+            for key, expression in probes.items():
+                for part in ("real", "imag"):
+                    name = f"{tag}_p{path}_{key}_{part[:2]}"
+                    lines.append(f"let {name} = {part}({expression})")
+                    lines.append(f"echo \"{name} = $&{name}\"")
+                    names.append(name)
+            lines += [f"alter @vdrv{plus}[acmag] = 0", f"alter @vdrv{minus}[acmag] = 0",
+                      f"alter @vdrv{minus}[acphase] = 0"]
+
+        # output noise densities
+        outputs = [("ni", "v(ip, in)"), ("nq", "v(qp, qn)")]
+        outputs += [(f"nd{path}", f"v(xbase.d{path}p, xbase.d{path}n)") for path in range(4)]
+        for key, output in outputs:
+            name = f"{tag}_{key}"
+            lines.append(f"noise {output} vdrv0 lin 1 {frequency} {frequency}")
+            lines.append(f"let {name} = onoise_spectrum^2")
+            lines.append(f"echo \"{name} = $&{name}\"")
+            names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def complex_of(values, name):
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def baseband_results(values, codes):
+    """Per code: node admittances, path transfers and noise densities."""
+    results = {}
+    for code in codes:
+        tag = f"c{code}"
+        vcm = values[f"{tag}_vcm"]
+        for path in range(4):
+            levels = {end: values[f"{tag}_cm{path}{end}"] for end in "pnij"}
+            if max(abs(level - vcm) for level in levels.values()) > NODE_LIMIT_V:
+                raise NotWorking(f"code {code}: BBLNA {path} nodes at "
+                                    + ", ".join(f"{level:.3f}" for level in levels.values())
+                                    + f" V, VCM {vcm:.3f} V: not the working state")
+        admittance = [0j] * 8
+        transfer_i, transfer_q, gain = [], [], []
+        for path in range(4):
+            prefix = f"{tag}_p{path}"
+            node_plus, node_minus = complex_of(values, f"{prefix}_vp"), complex_of(values, f"{prefix}_vn")
+            current_plus = complex_of(values, f"{prefix}_ip")
+            current_minus = complex_of(values, f"{prefix}_in")
+            differential = node_plus - node_minus
+            if abs(differential) == 0 or node_plus == 0 or node_minus == 0:
+                raise WaveformError(f"code {code}: path {path} has no input signal")
+            # ngspice's source current flows from its + node through it to its - node
+            admittance[path] = current_plus / node_plus
+            admittance[path + 4] = current_minus / node_minus
+            transfer_i.append(complex_of(values, f"{prefix}_i") / differential)
+            transfer_q.append(complex_of(values, f"{prefix}_q") / differential)
+            gain.append(complex_of(values, f"{prefix}_d") / differential)
+        noise_i, noise_q = values[f"{tag}_ni"], values[f"{tag}_nq"]
+        bblna_noise = [values[f"{tag}_nd{path}"] / abs(gain[path]) ** 2 for path in range(4)]
+        carried_i = sum(values[f"{tag}_nd{path}"] * abs(transfer_i[path] / gain[path]) ** 2 for path in range(4))
+        carried_q = sum(values[f"{tag}_nd{path}"] * abs(transfer_q[path] / gain[path]) ** 2 for path in range(4))
+        offset = max(abs(values[f"{tag}_cm{path}{end}"] - vcm) for path in range(4) for end in "pnij")
+        results[code] = {
+            "vcm": vcm, "idd": values[f"{tag}_idd"], "offset": offset, "admittance": admittance,
+            "transfer_i": transfer_i, "transfer_q": transfer_q, "gain": gain,
+            "bblna_noise": bblna_noise,
+            # what the BBLNA outputs carry is taken out, leaving gm-cells, load and bias
+            "gm_noise_i": max(noise_i - carried_i, 0.0), "gm_noise_q": max(noise_q - carried_q, 0.0),
+            "noise_i": noise_i, "noise_q": noise_q,
+        }
+    return results
+
+
+def run_baseband(folder, header, netlist, vdd, codes=tuple(CODES), name="baseband",
+                 offset_hz=OFFSET_HZ):
+    codes = list(codes)
+    text, names = baseband_deck(header, netlist, vdd, codes, offset_hz)
+    log = run_deck(name, text, folder)
+    return baseband_results(echoed(log, names), codes)
+
+
+def same_draws(first, second, tolerance=1e-9):
+    """Whether two baseband runs at one code drew the same mismatch."""
+    pairs = list(zip(first["transfer_i"] + first["transfer_q"] + first["admittance"],
+                     second["transfer_i"] + second["transfer_q"] + second["admittance"]))
+    pairs.append((first["idd"], second["idd"]))
+    return all(abs(one - two) <= tolerance * max(abs(one), abs(two), 1e-12) for one, two in pairs)
+
+
+# ---------------------------------------------------------------- switch deck
+def switch_deck(header, netlist, vdd, vcm):
+    clock_period = PERIOD_S / 4
+    half = clock_period / 2 - CLOCK_EDGE_S
+    start = 400e-12
+    first_half = start + CLOCK_EDGE_S / 2
+    window_width = clock_period / 2 + WINDOW_LEAD_S + WINDOW_LAG_S - WINDOW_EDGE_S
+    lines = header_lines("model bench: switch conductance of the mixer core", header, netlist)
+    lines += [
+        f"VDD vdd 0 {vdd}",
+        f"Vck ck_src 0 pulse(0 {vdd} {start:.6g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} {half:.6g} {clock_period:.6g})",
+        f"Vckb ckb_src 0 pulse({vdd} 0 {start:.6g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} {half:.6g} {clock_period:.6g})",
+        f"Rck ck_src ck {CLOCK_OHM:g}",
+        f"Rckb ckb_src ckb {CLOCK_OHM:g}",
+    ]
+    for phase in range(8):
+        opens = first_half + phase * clock_period / 2 - WINDOW_LEAD_S - WINDOW_EDGE_S / 2
+        opens %= PERIOD_S
+        lines += [f"Vw{phase} w{phase}_src 0 pulse(0 {vdd} {opens:.6g} {WINDOW_EDGE_S:g} {WINDOW_EDGE_S:g} "
+                  f"{window_width:.6g} {PERIOD_S:.6g})",
+                  f"Rw{phase} w{phase}_src w{phase} {WINDOW_OHM:g}"]
+    lines += [f"Vrfp rfp 0 dc {vcm + PROBE_V:.6g} ac 0", f"Vrfn rfn 0 dc {vcm - PROBE_V:.6g} ac 0"]
+    lines += [f"Vbb{node} bb{node} 0 {vcm:.6g}" for node in range(8)]
+    windows = " ".join(f"w{phase}" for phase in range(8))
+    nodes = " ".join(f"bb{node}" for node in range(8))
+    lines.append(f"Xcore ck ckb {windows} rfp rfn {nodes} vdd 0 mixer_core")
+    measured = start + SWITCH_SETTLE_S
+    stop = measured + PERIOD_S
+    saved = [f"i(vbb{node})" for node in range(8)]
+    analysis = f"tran {SWITCH_STEP_S:g} {stop:.6g} 0 {SWITCH_STEP_S:g}"
+    # The RF sides swap levels for the second run, so the gate charge that
+    # each switch puts into its node cancels in the difference.
+    frequency = f"{3 * FS_HZ + OFFSET_HZ:.9g}"
+    lines += [
+        ".options reltol=1e-3",
+        ".save " + " ".join(saved) + " i(vrfp) i(vrfn)",
+        ".control",
+        "set wr_singlescale",
+        # every gate is low at t = 0, so the RF sides see only the off switches and wiring
+        "op",
+        "alter @vrfp[acmag] = 1",
+        f"ac lin 1 {frequency} {frequency}",
+        f"let rf_plus_f = abs(imag(i(vrfp))) / (2 * pi * {frequency})",
+        "echo \"rf_plus_f = $&rf_plus_f\"",
+        "alter @vrfp[acmag] = 0",
+        "alter @vrfn[acmag] = 1",
+        f"ac lin 1 {frequency} {frequency}",
+        f"let rf_minus_f = abs(imag(i(vrfn))) / (2 * pi * {frequency})",
+        "echo \"rf_minus_f = $&rf_minus_f\"",
+        "alter @vrfn[acmag] = 0",
+        analysis,
+        "wrdata switches_a.dat " + " ".join(saved),
+        f"alter vrfp = {vcm - PROBE_V:.6g}",
+        f"alter vrfn = {vcm + PROBE_V:.6g}",
+        analysis,
+        "wrdata switches_b.dat " + " ".join(saved),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved, measured, stop
+
+
+def switch_windows(time, currents, start, stop):
+    """Window, centre offset and on-resistance of each of the 16 switches.
+
+    ``currents`` holds each node's source current as the difference of the
+    two runs over 2 PROBE_V. Over one fs period it shows the RF+ switch of
+    phase n as a positive lobe and the RF- switch of phase n + 4 as a
+    negative one, each that switch's conductance g(t). Its on-resistance is
+    1/max g, its window the area of g over max g, and its centre the
+    centroid of g, taken over an eighth of the period around the lobe.
+    """
+    count = 4096
+    grid = start + (stop - start) * np.arange(count) / count
+    period = stop - start
+    span = np.arange(-count // 16, count // 16)
+    offsets = span * period / count
+    switches = {}
+    for node in range(8):
+        conductance = np.interp(grid, time, currents[node])
+        for side, phase, sign in (("plus", node, 1.0), ("minus", (node + 4) % 8, -1.0)):
+            lobe = sign * conductance
+            top = lobe.max()
+            if not top > 0:
+                raise WaveformError(f"switch of phase {phase}, RF {side}, never conducts")
+            above = np.flatnonzero(lobe > top / 2)
+            # middle of the lobe, on the circle of one period
+            angle = np.angle(np.mean(np.exp(2j * np.pi * above / count)))
+            middle = int(round(angle / (2 * np.pi) * count)) % count
+            shape = lobe[(middle + span) % count]
+            area = shape.sum() * period / count
+            if not area > 0:
+                raise WaveformError(f"switch of phase {phase}, RF {side}: no net charge")
+            centre = grid[middle] + (shape * offsets).sum() * period / count / area
+            switches[(phase, side)] = {"x": area / top / PERIOD_S, "centre": centre,
+                                       "rsw": 1 / top}
+
+    # centres against the ideal p Ts/8 grid, less their common delay
+    eighth = PERIOD_S / 8
+    lags = {key: item["centre"] - key[0] * eighth for key, item in switches.items()}
+    common = np.angle(np.mean([np.exp(2j * np.pi * lag / PERIOD_S) for lag in lags.values()]))
+    common *= PERIOD_S / (2 * np.pi)
+    for key, item in switches.items():
+        item["tau"] = (lags[key] - common + PERIOD_S / 2) % PERIOD_S - PERIOD_S / 2
+        del item["centre"]
+    return switches
+
+
+def run_switches(folder, header, netlist, vdd, vcm):
+    text, saved, start, stop = switch_deck(header, netlist, vdd, vcm)
+    log = run_deck("switches", text, folder)
+    capacitance = echoed(log, ["rf_plus_f", "rf_minus_f"])
+    names = [name.lower() for name in saved]
+    first = read_wrdata(Path(folder) / "switches_a.dat", names)
+    second = read_wrdata(Path(folder) / "switches_b.dat", names)
+    grid = first["time"]
+    currents = [(first[name] - np.interp(grid, second["time"], second[name])) / (2 * PROBE_V)
+                for name in names]
+    windows = switch_windows(grid, currents, start, stop)
+    return windows, (capacitance["rf_plus_f"] + capacitance["rf_minus_f"]) / 2
+
+
+# ---------------------------------------------------------------- two-tone deck
+def two_tone_deck(header, netlist, vdd, code):
+    lines = header_lines("model bench: two tones through the baseband chain", header, netlist)
+    lines += baseband_subckt()
+    lines += [f"VDD vdd 0 {vdd}"] + trim_lines(code, vdd)
+    for node in range(8):
+        path = node % 4
+        sign = 1 if node < 4 else -1
+        # the 3fs pattern: Dk = A cos(3 k pi / 4), half on each node of the pair
+        amplitude = sign * TONE_D0_V / 2 * math.cos(3 * path * math.pi / 4)
+        tone_a, tone_b = TONE_OFFSETS_HZ
+        lines += [
+            f"Vtone{node}a drv{node} mid{node} sin(0 {amplitude:.6g} {tone_a:.9g})",
+            f"Vtone{node}b mid{node} 0 sin(0 {amplitude:.6g} {tone_b:.9g})",
+            f"Ccpl{node} drv{node} cpl{node} {COUPLING_F:g}",
+            f"Rmix{node} cpl{node} mix{node} {MIXER_SIDE_OHM:g}",
+            f"Vnode{node} mix{node} bb{node} 0",
+        ]
+    lines += hold_capacitors(netlist)
+    nodes = " ".join(f"bb{node}" for node in range(8))
+    lines += [f"Xbase {nodes} ip in qp qn trim0 trim1 trim2 vdd 0 baseband"]
+    lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    saved = ["v(ip)", "v(in)", "v(bb0)", "v(bb4)"]
+    lines += nodesets() + [
+        ".options reltol=1e-4 gminsteps=10 srcsteps=0 method=gear",
+        ".save " + " ".join(saved),
+        f".tran {TWO_TONE_STEP_S:g} {stop:.6g} 0 {TWO_TONE_STEP_S:g}",
+        ".control",
+        "optran 0 1 0 0 1u 0",
+        "set wr_singlescale",
+        "run",
+        "wrdata two_tone.dat " + " ".join(saved),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved, TWO_TONE_SETTLE, stop
+
+
+def intercept(time, output, drive, start, stop):
+    """IP3 amplitude at D0 from the fundamentals and third-order products."""
+    tone_a, tone_b = TONE_OFFSETS_HZ
+    products = (2 * tone_a - tone_b, 2 * tone_b - tone_a)
+    frequencies = [tone_a, tone_b, *products]
+    phasors = fit_tones(time, output, frequencies, start, stop)
+    inputs = fit_tones(time, drive, [tone_a, tone_b], start, stop)
+    fundamental = (abs(phasors[0]) + abs(phasors[1])) / 2
+    third = max(abs(phasors[2]), abs(phasors[3]))
+    level = (abs(inputs[0]) + abs(inputs[1])) / 2
+    if not third > 0:
+        raise WaveformError("no third-order product found")
+    return level * math.sqrt(fundamental / third)
+
+
+def run_two_tone(folder, header, netlist, vdd, code):
+    text, saved, start, stop = two_tone_deck(header, netlist, vdd, code)
+    run_deck("two_tone", text, folder)
+    data = read_wrdata(Path(folder) / "two_tone.dat", [name.lower() for name in saved])
+    return intercept(data["time"], data["v(ip)"] - data["v(in)"], data["v(bb0)"] - data["v(bb4)"],
+                     start, stop)
+
+
+# ---------------------------------------------------------------- model parameters
+def model_values(temp_c, code_result, switches, rf_node_f, ip3_d_v=0.0, offset_hz=OFFSET_HZ):
+    """The model's parameters from one corner's block results."""
+    values = {
+        "fs_hz": FS_HZ, "offset_hz": offset_hz, "temp_k": temp_c + 273.15, "source_ohm": 50.0,
+        "balun_lp_h": balun.PRIMARY_H, "balun_lh_h": balun.SECONDARY_HALF_H,
+        "balun_k": balun.COUPLING, "balun_q": balun.COIL_Q, "balun_qf_hz": balun.Q_FREQUENCY_HZ,
+        "balun_cw_f": balun.WINDING_F, "rf_node_f": rf_node_f,
+    }
+    for phase in range(8):
+        for side in ("plus", "minus"):
+            item = switches[(phase, side)]
+            values[f"x_p{phase}_{side}"] = item["x"]
+            values[f"tau_p{phase}_{side}_s"] = item["tau"]
+            values[f"rsw_p{phase}_{side}_ohm"] = item["rsw"]
+    for node, admittance in enumerate(code_result["admittance"]):
+        values[f"y_n{node}_re"] = admittance.real
+        values[f"y_n{node}_im"] = admittance.imag
+    for path in range(4):
+        values[f"h_k{path}_i_re"] = code_result["transfer_i"][path].real
+        values[f"h_k{path}_i_im"] = code_result["transfer_i"][path].imag
+        values[f"h_k{path}_q_re"] = code_result["transfer_q"][path].real
+        values[f"h_k{path}_q_im"] = code_result["transfer_q"][path].imag
+        values[f"nbb_k{path}"] = code_result["bblna_noise"][path]
+    values.update(ngm_i=code_result["gm_noise_i"], ngm_q=code_result["gm_noise_q"], ip3_d_v=ip3_d_v)
+    return values

@@ -1,0 +1,142 @@
+# ============================================================================
+# model_bench.py -- block benches and the real-number model, one sample
+# ============================================================================
+"""Command bench of the real-number model.
+
+Run by signoff once for each corner and mismatch sample. The block decks
+simulate the baseband chain at every trim code and the mixer core's
+switches, with the sample's own draws; the model then gives the reflection
+at code 4, the product's trim procedure picks the code from it, and the
+model gives every figure at that code. The nominal run adds the two-tone
+deck for the in-band IIP3.
+"""
+
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from . import FS_HZ, blocks, model, trim
+from .waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wakefront.limits.toml"
+
+# model figures that stand for the specification's figures
+ESTIMATES = {
+    "frontend.s11_db":            "s11_db",
+    "frontend.gain_i_db":         "gain_i_db",
+    "frontend.gain_q_db":         "gain_q_db",
+    "frontend.image_rejection_db": "image_rejection_db",
+    "frontend.fs_rejection_db":   "fs_rejection_db",
+    "model.fs_rejection_db":      "fs_rejection_db",
+    "model.nf_db":                "nf_db",
+}
+
+
+def rows_held(figures, corner, limits_path=LIMITS):
+    """Whether every binding row that the model estimates holds, and the misses."""
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WaveformError(f"{limits_path}: {error}") from None
+    misses = []
+    judged = 0
+    for row in limits.get("spec", []):
+        name = ESTIMATES.get(row.get("figure"))
+        if name is None or row.get("stretch", False):
+            continue
+        if "corners" in row and corner not in row["corners"]:
+            continue
+        value = figures[name]
+        judged += 1
+        if "min" in row and value < row["min"]:
+            misses.append(f"{row['name']} {value:.2f} < {row['min']}")
+        if "max" in row and value > row["max"]:
+            misses.append(f"{row['name']} {value:.2f} > {row['max']}")
+    if judged == 0:
+        raise WaveformError(f"{limits_path}: no row that the model estimates")
+    return not misses, misses
+
+
+def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
+    """Block benches and the model; the code is the trim's unless given.
+
+    The baseband deck runs at code 4 first. When another code is wanted, a
+    second deck of the same netlist and seed runs code 4 again with it, and
+    must reproduce the first run exactly, which shows that both drew the
+    same mismatch.
+    """
+    folder = Path(folder)
+    measured = trim.MEASURED_CODE
+    baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [measured])
+    switches, rf_node = blocks.run_switches(folder / "switches", header, netlist, vdd,
+                                            baseband[measured]["vcm"])
+    if code is None:
+        tester = model.run(blocks.model_values(temp_c, baseband[measured], switches, rf_node),
+                           folder / "model_tester")
+        reflection = complex(tester["reflection_re"], tester["reflection_im"])
+        code, _ = trim.pick_code(reflection, 3 * FS_HZ + blocks.OFFSET_HZ)
+    if code != measured:
+        trimmed = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [measured, code],
+                                      name="baseband_trimmed")
+        if not blocks.same_draws(baseband[measured], trimmed[measured]):
+            raise WaveformError("the trimmed baseband deck did not repeat the mismatch of the first")
+        baseband[code] = trimmed[code]
+    intercept = 0.0
+    if two_tone:
+        intercept = blocks.run_two_tone(folder / "two_tone", header, netlist, vdd, code)
+    figures = model.run(blocks.model_values(temp_c, baseband[code], switches, rf_node, intercept),
+                        folder / "model")
+    return code, figures, baseband, switches, rf_node
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        print(f"model: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    # signoff leaves the seed empty for the nominal run
+    nominal = not os.environ.get("SIGNOFF_SEED", "")
+
+    # A sample whose loops settle outside their working state is a part that
+    # fails, so it counts against the yield and gives no other figure.
+    try:
+        code, figures, baseband, switches, rf_node = estimate(folder, header, netlist, vdd, temp_c,
+                                                             two_tone=nominal)
+        held, misses = rows_held(figures, corner)
+    except blocks.NotWorking as error:
+        print(f"# not in the working state: {error}")
+        print("pass = 0")
+        return 0
+    except (WaveformError, model.ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    chosen = baseband[code]
+    windows = [item["x"] for item in switches.values()]
+    print(f"# code {code}; windows x {min(windows):.4f} to {max(windows):.4f}; "
+          f"RF node {rf_node * 1e12:.3f} pF; VCM {chosen['vcm']:.3f} V")
+    print(f"trim_code = {code}")
+    print(f"bblna_node_offset_v = {chosen['offset']:.4f}")
+    for name in ("s11_db", "gain_i_db", "gain_q_db", "image_rejection_db", "h5_rel_db"):
+        print(f"model_{name} = {figures[name]:.3f}")
+    print(f"fs_rejection_db = {figures['fs_rejection_db']:.3f}")
+    print(f"nf_db = {figures['nf_db']:.3f}")
+    if nominal:
+        print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    for miss in misses:
+        print(f"# row missed by the model: {miss}")
+    print(f"pass = {1 if held else 0}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

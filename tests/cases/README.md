@@ -13,3 +13,5 @@ ngspice `show m` table.
 | op_show.log | a `show m` table of four devices with known margins |
 | op_show_garbled.log | a letter O in a vds value |
 | op_show_short.log | a vdsat row that has lost a column |
+| model_garbled.txt | a model parameter file with a letter O in place of a zero |
+| model_short.txt | a model parameter file that ends before ip3_d_v |
