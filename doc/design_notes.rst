@@ -433,6 +433,50 @@ Stability and bblna_char find no operating point at sf_n40C_1v98
     the loops at these two crossings stay unshown, and the case is listed
     in ``signoff/pending``.
 
+2.7 Real-number model
+---------------------
+
+Charge balance alone read the slow corners 1 dB low
+    The first model used the charge balance of the thesis with the balun's
+    Thevenin resistance (winding capacitance included) and each switch's
+    window weighted by the source in series. Against the frontend bench of
+    commit f0fcc19 its gain was off by −0.58, −0.93, −1.07 and +0.34 dB at
+    tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62 and ff_n40C_1v98, and its port
+    impedance was 65.8, 78.0, 90.5 and 52.2 Ω where the transistors gave
+    51.2, 61.3, 71.0 and 42.1 Ω. The RF node capacitance keeps taking the
+    source's charge through the gaps between the windows and hands it to the
+    next switch, which the charge balance cannot see. The model now solves
+    the switched RF node with the balun's source inductance, the winding
+    capacitance and the core's own, and reads 52.9, 63.1, 73.7 and 42.5 Ω
+    and a gain 0.13 dB high at tt. These runs were block decks of the model
+    bench on the four corners' nominal netlists with a Python copy of each
+    model version.
+
+The frontend's gain was compressed at ff_n40C_1v98
+    With that model the gain still read 1.25 dB high at ff_n40C_1v98. The
+    two-tone deck gave the BBLNA and gm-cell chain an IP3 amplitude of
+    24 mV at D0 there (34 mV at tt), and the frontend's four −45 dBm tones
+    put about 2.5 mV each on D0, which compresses the wanted tone by an
+    estimated 0.6 dB. The frontend's tones are now at −55 dBm. The same bench then
+    read 34.13 dB at tt and 37.89 dB at ff (33.9 and 37.1 dB before), and the
+    image rejection rose from 34.8 and 30.3 dB to 53.3 and 50.0 dB, because
+    the third-order products of section 2.4 fell by 20 dB. The runs were
+    ``signoff sim`` of the frontend bench at both corners on commit
+    f0fcc19 with only the tone level changed.
+
+The two-tone deck stopped at the slow and fast corners
+    With the trapezoidal rule the baseband transient failed with a time step
+    too small at ss_n40C_1v62, ss_085C_1v62 and ff_n40C_1v98. Gear
+    integration runs at every corner.
+
+Mismatch moved one BBLNA's outputs 160 mV below VCM
+    In one of eight samples at ss_n40C_1v62 both outputs of BBLNA 2 sat at
+    0.19 and 0.21 V with VCM at 0.357 V, and source stepping found the same
+    state. The common-mode loop has little gain at that corner (section 1.6).
+    The model bench now voids a code only when a node is 0.25 V from VCM,
+    which a latched loop exceeds, prints the largest offset of each run, and
+    counts a sample outside its working state as a failing part.
+
 3. Mixer core layout
 ====================
 
@@ -512,8 +556,8 @@ sf_n40C_1v98      50.05 / 50.10    50.19 / 50.25    37.9
 4. Open design targets
 ======================
 
-Two design targets are not met, although the rows of the specification are.
-Neither counts as a missed limit, so neither stands in ``signoff/pending``.
+Three design targets are not met, although the rows of the specification
+are. None counts as a missed limit, so none stands in ``signoff/pending``.
 
 4.1 Power at tt
 ---------------
@@ -551,12 +595,108 @@ there, and −15 dB would need RB below 1/Gm. Shrinking the spread of the
 mixer itself, the switch resistance at low supply and the narrower pulse at
 ss, is the lever that is left.
 
-4.3 Image rejection margin
+4.3 Noise figure
+----------------
+
+The model estimates a DSB noise figure of 9.71 dB at tt_027C_1v80 against
+the architecture's aim of 7 dB (the limit is 10 dB). The BBLNA's input noise
+sets it, as section 5.2 shows. Halving that noise needs about twice the
+BBLNA current, which the power ceiling of section 4.1 does not allow.
+
+5. Real-number model
+====================
+
+The model (``model/wakefront_model.sv``) takes every parameter from block
+decks that the model bench simulates at the same corner and mismatch sample
+(``wakefront/blocks.py``). The baseband deck holds the four BBLNAs, six
+gm-cells, I/Q load and bias of the top in one netlist, so each path has its
+own draw, and gives each node's admittance, each path's transfer to I and Q
+and the .noise densities at every code asked for. The switch deck clocks
+the extracted core from driven CK, CKB and enable windows with both RF
+sides and every baseband node held by sources, and gives each of the 16
+switches its window, centre and on-resistance from its conductance in time,
+with the charge of its gate edges cancelled between two runs of swapped RF
+levels. An AC run with every gate low gives the core's own RF node
+capacitance, 0.30 pF a side at tt.
+
+5.1 Mixer model
+---------------
+
+Each RF side is the balun's Thevenin source, R + jωL at the harmonic, into
+an RF node that carries the balun's winding capacitance (twice 0.45 pF a
+side) and the core's own. The switch of each phase joins that node to its
+baseband node for its window. Over one period the two-state network is
+solved segment by segment in closed form, with the baseband nodes held, and
+the charge balance of the eight nodes gives their voltages. The charge
+balance of the thesis, Chapter 3, Section 3.2.2, is its limit of small L
+and C, which the pytest cases use for their closed forms.
+
+5.2 Noise figure estimate
+-------------------------
+
+The DSB noise figure sums the source and balun noise of every odd harmonic
+up to 31fs through the model's own transfer, the white noise of each switch
+averaged over its window, and the .noise densities of the baseband chain at
+the I and Q outputs. It is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient. At tt_027C_1v80 and
+the model's trim code 3, the noise at I splits as below, relative to the
+antenna's own noise in both sidebands of 3fs (model bench at tt, nominal,
+on commit 3165c32 with the NF breakdown printed).
+
+==================  ======
+Source              Share
+==================  ======
+Antenna and balun   1.67
+Switches            0.45
+BBLNA input         5.66
+gm-cells and load   1.57
+Noise factor        9.36
+==================  ======
+
+The figure is 9.71 dB against the limit of 10 dB, and the BBLNA sets it.
+Its input noise of 2.7 nV/√Hz follows from a Gm of 4.3 mS, which the match
+and the power ceiling fixed in sections 1.5 and 4.1. The architecture's
+7 dB aim is not met.
+
+5.3 Trim code of the model
 --------------------------
 
-The trimmed run reads 34.8 dB of image rejection at tt and 30.3 dB at
-ff_n40C_1v98, against limits of 30 and 25 dB. With a conversion gain of 34
-to 37 dB at those corners, the third-order products of the bench's four
-−45 dBm tones fall on the image bins and set the reading, as in section 2.4.
-The frontend bench prints the image rejection of the single tester tone
-beside it, which carries no intermodulation.
+The model bench applies the product's trim procedure to the model's own
+reflection at code 4, exactly as the tester does on the part. The model
+reads S11 at code 4 as −22.5 dB at tt (the transistors read −20.1 dB), and
+the procedure then picks code 3 where the transistors gave 4. Code 3 costs
+1.4 dB of gain and 0.5 dB of noise figure against code 4, so the model's
+noise figure and yield are read at a code one step below the part's.
+
+5.4 Mismatch and yield
+----------------------
+
+In the fresh-clone CI run of 2026-12-21 at commit 3165c32 the fs rejection
+held in all 30 samples at tt_027C_1v80, the least being 34.6 dB (nominal
+58.8 dB), and the model agreed with the transistors' gain within 0.14,
+0.22, 0.26 and 0.47 dB at the four corners. The noise figure missed 10 dB
+in 6 of those 30 samples (10.6 to 11.0 dB), where the trim picked code 2.
+
+The estimated yield at 1.62 V, the stretch row, is 0 of 200 samples. In
+every sample the trim picks code 0, because the narrower windows at the
+lower supply (x of 0.072 to 0.076 against 0.085 at 1.8 V) raise the
+mixer's input impedance, and code 0 gives the BBLNA only 13.6 dB of gain.
+The noise figure then reads 14.1 to 15.6 dB. At the nominal part the
+noise at I splits as 1.76 (antenna and balun), 0.56 (switches), 13.2
+(BBLNA) and 14.1 (gm-cells and load) of the antenna's own share, so both
+the BBLNA's input noise and the gm-cells' noise referred through the low
+code gain would have to fall. Every other row that the model estimates
+held in every sample. The nominal figures were read from the model bench
+at tt_027C_1v80 with the supply at 1.62 V on commit 3165c32 plus the
+printed noise split.
+
+5.5 Linearity
+-------------
+
+The model carries the two-tone intercept of the baseband chain to the
+antenna. The in-band IIP3 is −20.1 dBm at tt, −13.7 and −10.7 dBm at the
+slow corners and −25.4 dBm at ff_n40C_1v98 (CI run above), against the
+stretch aim of −12 dBm. The intercept falls as the code and the gain rise,
+because the gm-cells see the larger BBLNA swing. At 1.62 V and code 0 it
+reads −11.8 dBm. A source-degenerated gm-cell, whose weight a
+poly-resistor ratio would also set, is the lever that is left.

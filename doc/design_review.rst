@@ -48,7 +48,9 @@ this release or is still to come, and open items stand in ``signoff/pending``.
      - Pulses of Ts/8 leave no gap, and a model on ideal Ts/8 pulses reads the
        gain up to 1.2 dB high.
      - Pulse is Ts/8 less the gap, x is taken from block benches.
-     - Exists: phases gap_ps and width_ps. Still to come: model_agreement.
+     - Exists: phases gap_ps and width_ps, and model_agreement from the
+       frontend bench, where the model takes each switch's window from the
+       extracted core.
    * - F4
      - high
      - A 204 ns window has no bin at 1.25 MHz or 10 MHz, and a 5fs tone on the
@@ -62,7 +64,9 @@ this release or is still to come, and open items stand in ``signoff/pending``.
      - A path's fs gain is 1.24 times its 3fs gain, so the matching budget was
        half what it must be.
      - Sigma of at most 1 % for each gain and weight, 0.5 % systematic.
-     - Still to come: fs_rejection_mismatch on the model bench.
+     - Exists: fs_rejection_mismatch on the model bench (30 samples at every
+       corner) and the planted fault ``tests/faults/gm_w071_tail_copied.patch``,
+       which must fail it.
    * - F6
      - medium
      - Switch gates and clock lines take 2.8 to 4.3 mW against 2.1 mW planned.
@@ -96,7 +100,10 @@ this release or is still to come, and open items stand in ``signoff/pending``.
      - Each sample must simulate four BBLNA and six gm-cell instances with
        independent draws and pass each path's gain, RB and weight to the
        model.
-     - Still to come: the model bench (listed in ``signoff/pending``).
+     - Exists: the model bench's baseband deck holds the four BBLNAs and six
+       gm-cells of the top in one netlist, and its switch deck the 16
+       switches of the extracted core, so each path and switch has its own
+       draw in every sample.
    * - R2
      - high
      - At code 4 Re(Zin) at the port was 52.6 Ω at tt, 67.3 and 78.1 Ω at

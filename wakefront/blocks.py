@@ -146,6 +146,14 @@ def hold_capacitors(netlist):
 
 
 # ---------------------------------------------------------------- running ngspice
+def signoff_environment():
+    """Header, netlist, run folder, supply and temperature that signoff gives a command bench."""
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
+
+
+
 def run_deck(name, text, folder):
     """Run one deck in ``folder``; its output, with its messages apart so
     that they cannot break an echoed line, is returned after the checks."""
@@ -500,7 +508,7 @@ def run_switches(folder, header, netlist, vdd, vcm):
 
 
 # ---------------------------------------------------------------- two-tone deck
-def two_tone_deck(header, netlist, vdd, code):
+def two_tone_deck(header, netlist, vdd, code, level=TONE_D0_V):
     lines = header_lines("model bench: two tones through the baseband chain", header, netlist)
     lines += baseband_subckt()
     lines += [f"VDD vdd 0 {vdd}"] + trim_lines(code, vdd)
@@ -508,7 +516,7 @@ def two_tone_deck(header, netlist, vdd, code):
         path = node % 4
         sign = 1 if node < 4 else -1
         # the 3fs pattern: Dk = A cos(3 k pi / 4), half on each node of the pair
-        amplitude = sign * TONE_D0_V / 2 * math.cos(3 * path * math.pi / 4)
+        amplitude = sign * level / 2 * math.cos(3 * path * math.pi / 4)
         tone_a, tone_b = TONE_OFFSETS_HZ
         lines += [
             f"Vtone{node}a drv{node} mid{node} sin(0 {amplitude:.6g} {tone_a:.9g})",
@@ -554,8 +562,8 @@ def intercept(time, output, drive, start, stop):
     return level * math.sqrt(fundamental / third)
 
 
-def run_two_tone(folder, header, netlist, vdd, code):
-    text, saved, start, stop = two_tone_deck(header, netlist, vdd, code)
+def run_two_tone(folder, header, netlist, vdd, code, level=TONE_D0_V):
+    text, saved, start, stop = two_tone_deck(header, netlist, vdd, code, level)
     run_deck("two_tone", text, folder)
     data = read_wrdata(Path(folder) / "two_tone.dat", [name.lower() for name in saved])
     return intercept(data["time"], data["v(ip)"] - data["v(in)"], data["v(bb0)"] - data["v(bb4)"],

@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import FS_HZ, balun, measure, model_bench, trim
+from .blocks import signoff_environment
 from .model import ModelError
 from .waveform import WaveformError, fit_baseband, fit_tones, read_wrdata
 
@@ -210,13 +211,6 @@ def output_phasors(data, run, offsets):
     in_phase = fit_baseband(time, data["v(ip)"] - data["v(in)"], offsets, SETTLE_S, run.stop_s)
     quadrature = fit_baseband(time, data["v(qp)"] - data["v(qn)"], offsets, SETTLE_S, run.stop_s)
     return in_phase, quadrature
-
-
-def signoff_environment():
-    """Header, netlist, run folder, supply and temperature that signoff gives a command bench."""
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_TEMP"]))
 
 
 def main():

@@ -1,14 +1,13 @@
 # ============================================================================
 # gate_waves.py -- switch-gate waveforms over two fs periods
 # ============================================================================
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import FS_HZ
-from .blocks import header_lines, run_deck
+from .blocks import header_lines, run_deck, signoff_environment
 from .waveform import WaveformError, read_wrdata
 
 PHASES         = range(8)
@@ -131,10 +130,7 @@ def write_csv(path, time_ps, gates):
 # ---------------------------------------------------------------- bench
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd, _ = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"gate_waves: environment incomplete: {error}", file=sys.stderr)
         return 2

@@ -123,6 +123,7 @@ def run_file(parameters, folder):
     program = folder / "model.vvp"
     _call(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)], "iverilog")
     output = _call(["vvp", "-n", str(program), f"+parameters={parameters}"], "vvp")
+    (folder / "model.log").write_text(output)
     return parse(output)
 
 

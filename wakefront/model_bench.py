@@ -94,11 +94,7 @@ def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        header, netlist, folder, vdd, temp_c = blocks.signoff_environment()
         corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         print(f"model: environment incomplete: {error}", file=sys.stderr)
@@ -130,6 +126,9 @@ def main():
         print(f"model_{name} = {figures[name]:.3f}")
     print(f"fs_rejection_db = {figures['fs_rejection_db']:.3f}")
     print(f"nf_db = {figures['nf_db']:.3f}")
+    for line in (folder / "model" / "model.log").read_text().splitlines():
+        if line.startswith("# noise"):
+            print(line)
     if nominal:
         print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
     for miss in misses:

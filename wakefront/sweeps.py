@@ -3,32 +3,27 @@
 # ============================================================================
 """Command bench of the datasheet's model curves, outside CI.
 
-At one corner, nominal: the model's reflection at every trim code, and its
+At one corner, nominal: the model's reflection at every trim code, its
 conversion gain at the trim's code over baseband offsets from 0.3 to
-30 MHz. The block decks are those of the model bench. Both tables are
-written as CSV into the run folder, and the least and greatest gain are
-printed.
+39 MHz, and the two-tone intercept of the baseband chain at four tone
+levels. The block decks are those of the model bench. The tables are
+written as CSV into the run folder.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from . import FS_HZ, blocks, model, trim
 from .model_bench import estimate
 from .waveform import WaveformError
 
 OFFSETS_HZ = [FS_HZ / 1024 * 2 ** (step / 2) for step in range(0, 15)]
+TWO_TONE_LEVELS_V = [2.5e-3, 5e-3, 10e-3, 20e-3]
 
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        header, netlist, folder, vdd, temp_c = blocks.signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"sweeps: environment incomplete: {error}", file=sys.stderr)
         return 2
@@ -57,6 +52,16 @@ def main():
             gains.append(figures["gain_i_db"])
             rows.append(f"{offset:.6g},{figures['gain_i_db']:.3f},{figures['gain_q_db']:.3f}")
         (folder / "offsets.csv").write_text("\n".join(rows) + "\n")
+
+        # intercept against tone level, which stays put while the products are third-order
+        rows = ["d0_level_v,ip3_d0_v"]
+        intercepts = []
+        for index, level in enumerate(TWO_TONE_LEVELS_V):
+            intercept = blocks.run_two_tone(folder / "two_tone" / f"level_{index}", header, netlist,
+                                            vdd, code, level)
+            intercepts.append(intercept)
+            rows.append(f"{level:.4g},{intercept:.5g}")
+        (folder / "two_tone.csv").write_text("\n".join(rows) + "\n")
     except (WaveformError, model.ModelError, OSError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
@@ -64,6 +69,9 @@ def main():
     print(f"trim_code = {code}")
     print(f"gain_least_db = {min(gains):.3f}")
     print(f"gain_most_db = {max(gains):.3f}")
+    for level, intercept in zip(TWO_TONE_LEVELS_V, intercepts):
+        print(f"# IP3 amplitude at D0: {intercept * 1e3:.2f} mV with tones of {level * 1e3:g} mV")
+    print(f"ip3_spread_db = {20 * math.log10(max(intercepts) / min(intercepts)):.3f}")
     return 0
 
 
