@@ -15,3 +15,4 @@ ngspice `show m` table.
 | op_show_short.log | a vdsat row that has lost a column |
 | model_garbled.txt | a model parameter file with a letter O in place of a zero |
 | model_short.txt | a model parameter file that ends before ip3_d_v |
+| mixer_core_holds.spice | a mixer core whose nine capacitors on BB0..BB7 and VSS must be found, beside a coupling capacitor, a switch and another subcircuit that must not |
