@@ -8,7 +8,7 @@ that includes signoff's header and netlist:
 
 * baseband: the four BBLNAs, six gm-cells, I/Q load and bias of the top,
   each baseband node driven through the mixer's source resistance, with the
-  node admittance, path transfer and .noise of every trim code;
+  node admittance, path transfer and .noise of each trim code asked for;
 * switches: the extracted mixer core clocked by driven CK, CKB and enable
   windows, with the RF side and every baseband node held by sources, so the
   current of each node source gives each switch's conductance in time;
@@ -34,6 +34,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "wakefront.spice"
 
 SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set num_threads=1"]
+
+# ngspice output that voids a run
+RUN_FAULTS    = (r"(?im)^\s*error", r"Transient op started", r"(?i)timestep too small")
+SOLVER_FAULTS = RUN_FAULTS + (r"(?i)no convergence", r"(?i)singular matrix")
 
 # ---------------------------------------------------------------- bench constants
 OFFSET_HZ       = FS_HZ / 64      # baseband offset of the wanted tone
@@ -154,27 +158,36 @@ def signoff_environment():
 
 
 
+def spice_environment(folder):
+    """The .spiceinit of a run folder and the environment of its ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    return dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+
+
+def check_output(name, code, text, folder, patterns):
+    """A non-zero exit, or output that matches one of ``patterns``, voids the run."""
+    if code != 0:
+        raise WaveformError(f"{name}: ngspice exit {code}, see {folder}")
+    for pattern in patterns:
+        if re.search(pattern, text):
+            raise WaveformError(f"{name}: ngspice output matches '{pattern}', see {folder}")
+
+
 def run_deck(name, text, folder):
     """Run one deck in ``folder``; its output, with its messages apart so
     that they cannot break an echoed line, is returned after the checks."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    environment = spice_environment(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     log_path, message_path = folder / f"{name}.log", folder / f"{name}.err"
     with log_path.open("w") as log, message_path.open("w") as messages:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                               stderr=messages, env=environment).returncode
     log = log_path.read_text(errors="replace")
-    both = log + message_path.read_text(errors="replace")
-    if code != 0:
-        raise WaveformError(f"{name}: ngspice exit {code}, see {folder}")
-    for pattern in (r"(?im)^\s*error", r"Transient op started", r"(?i)timestep too small",
-                    r"(?i)no convergence", r"(?i)singular matrix"):
-        if re.search(pattern, both):
-            raise WaveformError(f"{name}: ngspice output matches '{pattern}', see {folder}")
+    check_output(name, code, log + message_path.read_text(errors="replace"), folder, SOLVER_FAULTS)
     return log
 
 
@@ -211,16 +224,16 @@ def alter_code(code, vdd):
     return [f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0}" for bit in range(3)]
 
 
-def mixer_side_lines(netlist):
+def mixer_side_lines(netlist, sources):
     """Each node: AC-coupled drive through the mixer's source resistance.
 
-    The resistor is noiseless, because the model adds the source and switch
-    noise of the mixer itself.
+    ``sources[node]`` holds the lines that drive net drv<node>. The resistor
+    is noiseless, because the model adds the source and switch noise of the
+    mixer itself.
     """
     lines = []
     for node in range(8):
-        lines += [
-            f"Vdrv{node} drv{node} 0 dc 0 ac 0",
+        lines += sources[node] + [
             f"Ccpl{node} drv{node} cpl{node} {COUPLING_F:g}",
             f"Rmix{node} cpl{node} mix{node} {MIXER_SIDE_OHM:g} noisy=0",
             f"Vnode{node} mix{node} bb{node} 0",
@@ -262,7 +275,8 @@ def nodesets():
 def baseband_deck(header, netlist, vdd, codes, offset_hz=OFFSET_HZ):
     lines = header_lines("model bench: baseband chain, every trim code", header, netlist)
     lines += baseband_subckt()
-    lines += [f"VDD vdd 0 {vdd}"] + trim_lines(codes[0], vdd) + mixer_side_lines(netlist)
+    sources = [[f"Vdrv{node} drv{node} 0 dc 0 ac 0"] for node in range(8)]
+    lines += [f"VDD vdd 0 {vdd}"] + trim_lines(codes[0], vdd) + mixer_side_lines(netlist, sources)
     nodes = " ".join(f"bb{node}" for node in range(8))
     lines += [f"Xbase {nodes} ip in qp qn trim0 trim1 trim2 vdd 0 baseband"]
     lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
@@ -512,20 +526,16 @@ def two_tone_deck(header, netlist, vdd, code, level=TONE_D0_V):
     lines = header_lines("model bench: two tones through the baseband chain", header, netlist)
     lines += baseband_subckt()
     lines += [f"VDD vdd 0 {vdd}"] + trim_lines(code, vdd)
+    tone_a, tone_b = TONE_OFFSETS_HZ
+    sources = []
     for node in range(8):
         path = node % 4
         sign = 1 if node < 4 else -1
         # the 3fs pattern: Dk = A cos(3 k pi / 4), half on each node of the pair
         amplitude = sign * level / 2 * math.cos(3 * path * math.pi / 4)
-        tone_a, tone_b = TONE_OFFSETS_HZ
-        lines += [
-            f"Vtone{node}a drv{node} mid{node} sin(0 {amplitude:.6g} {tone_a:.9g})",
-            f"Vtone{node}b mid{node} 0 sin(0 {amplitude:.6g} {tone_b:.9g})",
-            f"Ccpl{node} drv{node} cpl{node} {COUPLING_F:g}",
-            f"Rmix{node} cpl{node} mix{node} {MIXER_SIDE_OHM:g}",
-            f"Vnode{node} mix{node} bb{node} 0",
-        ]
-    lines += hold_capacitors(netlist)
+        sources.append([f"Vtone{node}a drv{node} mid{node} sin(0 {amplitude:.6g} {tone_a:.9g})",
+                        f"Vtone{node}b mid{node} 0 sin(0 {amplitude:.6g} {tone_b:.9g})"])
+    lines += mixer_side_lines(netlist, sources)
     nodes = " ".join(f"bb{node}" for node in range(8))
     lines += [f"Xbase {nodes} ip in qp qn trim0 trim1 trim2 vdd 0 baseband"]
     lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]

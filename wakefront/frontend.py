@@ -9,15 +9,13 @@ each figure as ``name = number`` and exits non-zero when a run fails.
 """
 
 import math
-import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import FS_HZ, balun, measure, model_bench, trim
-from .blocks import signoff_environment
+from .blocks import RUN_FAULTS, check_output, join_continuations, signoff_environment, spice_environment
 from .model import ModelError
 from .waveform import WaveformError, fit_baseband, fit_tones, read_wrdata
 
@@ -37,9 +35,6 @@ OFFSET_LOW  = FS_HZ / 256
 OFFSET_MAIN = FS_HZ / 64
 OFFSET_HIGH = 9 * FS_HZ / 256
 OFFSET_H5   = 5 * FS_HZ / 256    # lands at -5fs/256, on no 3fs tone or image
-
-# the kit's ngspice settings, one thread a run
-SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set num_threads=1"]
 
 SAVED = ["v(ant)", "i(vsense)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
 
@@ -68,12 +63,7 @@ def split_top():
     The instances and their wiring are those of cells/wakefront.spice; only the
     VDD pin of each is brought out separately.
     """
-    lines = []
-    for line in TOP.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = join_continuations(TOP.read_text())
     headers = [index for index, line in enumerate(lines)
                if line.lower().split()[:2] == [".subckt", "wakefront"]]
     if len(headers) != 1:
@@ -172,10 +162,8 @@ def write_deck(run, folder, vdd, header, netlist):
 
 def start(run, base, vdd, header, netlist):
     folder = base / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    environment = spice_environment(folder)
     deck, saved = write_deck(run, folder, vdd, header, netlist)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     log = (folder / f"{run.name}.log").open("w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=environment)
@@ -185,11 +173,7 @@ def start(run, base, vdd, header, netlist):
 def finish(run, process, folder, saved):
     code = process.wait()
     log = (folder / f"{run.name}.log").read_text(errors="replace")
-    if code != 0:
-        raise WaveformError(f"{run.name}: ngspice exit {code}, see {folder}")
-    for pattern in (r"(?im)^\s*error", r"Transient op started", r"(?i)timestep too small"):
-        if re.search(pattern, log):
-            raise WaveformError(f"{run.name}: ngspice log matches '{pattern}', see {folder}")
+    check_output(run.name, code, log, folder, RUN_FAULTS)
     names = [name.lower() for name in saved]
     return read_wrdata(folder / f"{run.name}.dat", names)
 
@@ -244,8 +228,15 @@ def main():
         fs_run = Run("fs", code, [FS_HZ + OFFSET_MAIN], 64 * PERIOD_S)
         started = [(run, *start(run, base, vdd, header, netlist)) for run in (trimmed, fs_run)]
 
-        # the model at this corner and code, from its own block benches
-        _, estimate, _, _, _ = model_bench.estimate(base / "model", header, netlist, vdd, temp_c, code=code)
+        # the model at this corner and code, from its own block benches; a
+        # failure stops the transient runs rather than leave them running
+        try:
+            _, estimate, _, _, _ = model_bench.estimate(base / "model", header, netlist, vdd, temp_c,
+                                                        code=code)
+        except BaseException:
+            for _, process, _, _ in started:
+                process.kill()
+            raise
 
         data, fs_data = [finish(run, process, folder, saved) for run, process, folder, saved in started]
 

@@ -4,14 +4,13 @@
 """Command bench of the real-number model.
 
 Run by signoff once for each corner and mismatch sample. The block decks
-simulate the baseband chain at every trim code and the mixer core's
-switches, with the sample's own draws; the model then gives the reflection
-at code 4, the product's trim procedure picks the code from it, and the
-model gives every figure at that code. The nominal run adds the two-tone
-deck for the in-band IIP3.
+simulate the baseband chain at code 4 and the mixer core's switches, with
+the sample's own draws. The model gives the reflection at code 4, the
+product's trim procedure picks the code from it, the baseband chain is
+simulated at that code, and the model gives every figure there. The
+nominal run adds the two-tone deck for the in-band IIP3.
 """
 
-import math
 import os
 import sys
 import tomllib
