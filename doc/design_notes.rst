@@ -469,6 +469,33 @@ The two-tone deck stopped at the slow and fast corners
     too small at ss_n40C_1v62, ss_085C_1v62 and ff_n40C_1v98. Gear
     integration runs at every corner.
 
+Gate charge hid each switch's window
+    The first switch deck held the RF sides at VCM ± 50 mV and read each
+    switch's conductance from its node's current. The charge of the gate
+    edges put spikes of about 0.5 mA on the lobes, so the windows of the RF+
+    and RF- switches read 0.084 and 0.068 and their on-resistance 23 and
+    18 Ω. The deck now runs twice with the RF levels swapped at ± 20 mV and
+    takes the difference, in which the gate charge cancels, and both sides
+    read the same window.
+
+The model ran three times for one parameter set
+    Every input change re-ran the mixer's solve, which took 2.6 s a run. The
+    solve now runs once on an evaluate strobe that the testbench raises
+    after the parameters, and a run takes 0.8 s.
+
+The baseband deck found no operating point in a sample at 1.62 V
+    Direct Newton iteration from the nodesets failed in two of eight samples
+    at tt with the supply at 1.62 V. The decks now allow gmin stepping
+    (``optran 0 1 0 0 1u 0``) but still no source stepping and no transient
+    operating point. The gmin-stepping notes that ngspice then writes broke
+    echoed lines in the log, so its messages now go to a file of their own,
+    which is checked for faults as well.
+
+The nominal run printed no IIP3
+    signoff sets SIGNOFF_SEED empty, not unset, for the nominal run, so the
+    bench took every run for a mismatch sample and left out the two-tone
+    deck. An empty seed now marks the nominal run.
+
 Mismatch moved one BBLNA's outputs 160 mV below VCM
     In one of eight samples at ss_n40C_1v62 both outputs of BBLNA 2 sat at
     0.19 and 0.21 V with VCM at 0.357 V, and source stepping found the same

@@ -106,8 +106,10 @@ Three design targets are not met, although their rows are: the power of
 −13.4 dB against an aim of −15 dB, and the noise figure of 9.71 dB is over
 the 7 dB aim. The design notes give the reasons and what was tried.
 
-`signoff/pending` holds one item, a case of the corner crossings where the
-stability bench finds no operating point (design notes, section 2.6).
+`signoff/pending` holds three items of the project's own: the two stretch
+rows above, which gate nothing and are listed so that every unmet figure
+stands in one list, and a case of the corner crossings where the stability
+bench finds no operating point (design notes, section 2.6).
 
 ## 2 Use
 
