@@ -212,6 +212,7 @@ def test_iip3_from_the_d0_amplitude(run):
 def test_port_matches_the_balun_module(run, monkeypatch):
     # the model puts the winding capacitance on the RF nodes, inside its side load
     monkeypatch.setattr(balun, "WINDING_F", 0.0)
+    monkeypatch.setattr(balun, "PAD_F", 0.0)
     values = ideal_values()
     values.update(
         balun_lp_h=balun.PRIMARY_H, balun_lh_h=balun.SECONDARY_HALF_H, balun_k=balun.COUPLING,
@@ -354,6 +355,7 @@ def test_switched_rf_node_matches_a_time_step_solution(run, monkeypatch):
 
     assert complex(figures["zin_side_re"], figures["zin_side_im"]) == pytest.approx(load, rel=0.1)
     monkeypatch.setattr(balun, "WINDING_F", 0.0)
+    monkeypatch.setattr(balun, "PAD_F", 0.0)
     port = balun.port_impedance(load, 3 * FS_HZ + offset)
     gain = db(2 * GAIN * abs(difference * emf) / abs(port / (port + R0)))
     assert figures["gain_i_db"] == pytest.approx(gain, abs=0.5)

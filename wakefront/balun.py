@@ -1,7 +1,7 @@
 # ============================================================================
 # balun.py -- off-chip balun model and port de-embedding
 # ============================================================================
-"""Lumped balun between the 50 ohm antenna port and RFP/RFN.
+"""Lumped balun and RF pads between the 50 ohm antenna port and RFP/RFN.
 
 The same element values are written into the frontend bench, so the trim can
 move a reflection measured at the antenna port to the mixer's own port.
@@ -18,7 +18,11 @@ COUPLING        = 0.95
 COIL_Q          = 20.0       # at 3fs
 Q_FREQUENCY_HZ  = 940e6
 WINDING_F       = 0.45e-12   # across the secondary
-CENTRE_TAP_F    = 100e-12    # AC ground only
+PAD_F           = 0.25e-12   # pad and ESD, each of RFP and RFN to VSS
+# The centre tap must reach ground only through a capacitor, since a DC path
+# would pull every baseband node through the switches. 1 nF is the largest
+# allowed and the slowest DC restore after power-down.
+CENTRE_TAP_F    = 1e-9
 
 
 def coil_resistance(inductance):
@@ -40,6 +44,8 @@ def spice_lines():
         f"Kab    Lsa     Lsb    {COUPLING}",
         f"Cwind  rfp     rfn    {WINDING_F:.6g}",
         f"Cctap  ctap    0      {CENTRE_TAP_F:.6g}",
+        f"Cpadp  rfp     0      {PAD_F:.6g}",
+        f"Cpadn  rfn     0      {PAD_F:.6g}",
     ]
 
 
@@ -54,7 +60,7 @@ def port_impedance(side_impedance, frequency):
     coil = 1j * omega * mutual + np.diag([coil_resistance(value) for value in inductance])
 
     # unknowns: node voltages ant, rfp, ctap, rfn; coil currents primary, a, b
-    admittance_side = 1 / side_impedance
+    admittance_side = 1 / side_impedance + 1j * omega * PAD_F
     y_wind = 1j * omega * WINDING_F
     y_ctap = 1j * omega * CENTRE_TAP_F
     matrix = np.zeros((7, 7), dtype=complex)

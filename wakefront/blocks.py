@@ -587,7 +587,8 @@ def model_values(temp_c, code_result, switches, rf_node_f, ip3_d_v=0.0, offset_h
         "fs_hz": FS_HZ, "offset_hz": offset_hz, "temp_k": temp_c + 273.15, "source_ohm": 50.0,
         "balun_lp_h": balun.PRIMARY_H, "balun_lh_h": balun.SECONDARY_HALF_H,
         "balun_k": balun.COUPLING, "balun_q": balun.COIL_Q, "balun_qf_hz": balun.Q_FREQUENCY_HZ,
-        "balun_cw_f": balun.WINDING_F, "rf_node_f": rf_node_f,
+        # the RF pads load each switched node beside the core's own capacitance
+        "balun_cw_f": balun.WINDING_F, "rf_node_f": rf_node_f + balun.PAD_F,
     }
     for phase in range(8):
         for side in ("plus", "minus"):

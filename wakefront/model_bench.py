@@ -4,11 +4,12 @@
 """Command bench of the real-number model.
 
 Run by signoff once for each corner and mismatch sample. The block decks
-simulate the baseband chain at code 4 and the mixer core's switches, with
-the sample's own draws. The model gives the reflection at code 4, the
-product's trim procedure picks the code from it, the baseband chain is
-simulated at that code, and the model gives every figure there. The
-nominal run adds the two-tone deck for the in-band IIP3.
+simulate the baseband chain at code 4 and the mixer core's switches at the
+tester's 27 C and 1.8 V, with the sample's own draws. The model gives the
+reflection there, the product's trim procedure picks the code from it, the
+blocks are simulated at the corner with that code, and the model gives
+every figure there. The nominal run adds the two-tone deck for the in-band
+IIP3.
 """
 
 import os
@@ -59,30 +60,52 @@ def rows_held(figures, corner, limits_path=LIMITS):
     return not misses, misses
 
 
-def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
-    """Block benches and the model; the code is the trim's unless given.
+def test_code(folder, header, netlist, vdd, temp_c):
+    """The tester's code: the model's reflection at code 4 at 27 C and 1.8 V.
 
-    The baseband deck runs at code 4 first. When another code is wanted, a
-    second deck of the same netlist and seed runs code 4 again with it, and
-    must reproduce the first run exactly, which shows that both drew the
-    same mismatch.
+    The decks keep the corner's process, passives and seed, so a mismatch
+    sample is trimmed on its own draws. Returns the code, the predictions
+    and the test-condition block results, which serve the corner as well
+    when it is at the test conditions.
+    """
+    folder = Path(folder) / "tester"
+    measured = trim.MEASURED_CODE
+    if not trim.at_test(vdd, temp_c):
+        header = trim.test_header(header, folder)
+    baseband = blocks.run_baseband(folder / "baseband", header, netlist, trim.TEST_VDD, [measured])
+    switches, rf_node = blocks.run_switches(folder / "switches", header, netlist, trim.TEST_VDD,
+                                            baseband[measured]["vcm"])
+    tester = model.run(blocks.model_values(trim.TEST_TEMP_C, baseband[measured], switches, rf_node),
+                       folder / "model")
+    reflection = complex(tester["reflection_re"], tester["reflection_im"])
+    code, predictions = trim.pick_code(reflection, 3 * FS_HZ + blocks.OFFSET_HZ)
+    return code, predictions, (baseband, switches, rf_node)
+
+
+def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
+    """Block benches and the model at the corner; the code is the tester's unless given.
+
+    At the test conditions the tester's decks serve the corner, and another
+    code reruns code 4 beside it, which must repeat the first run exactly to
+    show that both drew the same mismatch.
     """
     folder = Path(folder)
     measured = trim.MEASURED_CODE
-    baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [measured])
-    switches, rf_node = blocks.run_switches(folder / "switches", header, netlist, vdd,
-                                            baseband[measured]["vcm"])
+    tested = None
     if code is None:
-        tester = model.run(blocks.model_values(temp_c, baseband[measured], switches, rf_node),
-                           folder / "model_tester")
-        reflection = complex(tester["reflection_re"], tester["reflection_im"])
-        code, _ = trim.pick_code(reflection, 3 * FS_HZ + blocks.OFFSET_HZ)
-    if code != measured:
-        trimmed = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [measured, code],
-                                      name="baseband_trimmed")
-        if not blocks.same_draws(baseband[measured], trimmed[measured]):
-            raise WaveformError("the trimmed baseband deck did not repeat the mismatch of the first")
-        baseband[code] = trimmed[code]
+        code, _, tested = test_code(folder, header, netlist, vdd, temp_c)
+    if tested is not None and trim.at_test(vdd, temp_c):
+        baseband, switches, rf_node = tested
+        if code != measured:
+            trimmed = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [measured, code],
+                                          name="baseband_trimmed")
+            if not blocks.same_draws(baseband[measured], trimmed[measured]):
+                raise WaveformError("the trimmed baseband deck did not repeat the mismatch of the first")
+            baseband = {**baseband, code: trimmed[code]}
+    else:
+        baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [code])
+        switches, rf_node = blocks.run_switches(folder / "switches", header, netlist, vdd,
+                                                baseband[code]["vcm"])
     intercept = 0.0
     if two_tone:
         intercept = blocks.run_two_tone(folder / "two_tone", header, netlist, vdd, code)

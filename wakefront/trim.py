@@ -3,14 +3,19 @@
 # ============================================================================
 """Pick the BBLNA feedback-resistor code from the reflection at code 4.
 
-The reflection is moved through the balun to the mixer's port, the BBLNA
-input resistance at code 4 is solved from the mixer's match, each code's
-resistance follows from RB = (RF + Ro)/(1 + Gm Ro), and the code with the
-least predicted reflection is chosen.
+The tester measures the reflection once, at 27 C and 1.8 V, and the part
+keeps that code over temperature and supply. The reflection is moved
+through the balun to the mixer's port, the BBLNA input resistance at code 4
+is solved from the mixer's match, and each code's resistance follows from
+RB = (RF + Ro)/(1 + Gm Ro). The gain rises with the code, so the highest
+code whose predicted S11 reaches TEST_S11_DB is chosen, which leaves room
+for temperature, supply and mismatch against the -9 dB limit. Where no code
+reaches it, the code of least predicted reflection is chosen.
 """
 
 import json
 import math
+import re
 from pathlib import Path
 
 from . import balun
@@ -19,6 +24,9 @@ from .waveform import WaveformError
 
 CODES = range(8)
 MEASURED_CODE = 4
+TEST_TEMP_C = 27.0
+TEST_VDD = 1.8
+TEST_S11_DB = -12.0
 MATCH_KEYS = ("gamma3", "shunt_ohm", "rsw_ohm", "reactance_ohm", "reactance_per_rb")
 _HERE = Path(__file__).resolve().parent
 
@@ -104,7 +112,43 @@ def predict(reflection, frequency, match=None, trim_table=None):
 
 
 def pick_code(reflection, frequency, match=None, trim_table=None):
-    """The code of least predicted |reflection|, with every prediction."""
+    """The highest code predicted to reach TEST_S11_DB, with every prediction."""
     predictions = predict(reflection, frequency, match, trim_table)
-    code = min(CODES, key=lambda index: abs(predictions[index]))
-    return code, predictions
+    limit = 10 ** (TEST_S11_DB / 20)
+    reaching = [code for code in CODES if abs(predictions[code]) <= limit]
+    if reaching:
+        return max(reaching), predictions
+    return min(CODES, key=lambda index: abs(predictions[index])), predictions
+
+
+# ---------------------------------------------------------------- test conditions
+def at_test(vdd, temp_c):
+    """Whether a corner's supply and temperature are those of the tester."""
+    return abs(vdd - TEST_VDD) < 1e-9 and abs(temp_c - TEST_TEMP_C) < 1e-9
+
+
+def test_header(header, folder):
+    """A copy of a corner's header at the tester's temperature and supply.
+
+    Process, passives, mismatch switches and seed stay those of the corner,
+    so a mismatch sample keeps its draws.
+    """
+    header = Path(header)
+    try:
+        text = header.read_text()
+    except OSError as error:
+        raise WaveformError(f"{header}: {error}") from None
+    replaced = {}
+    for key, pattern, line in (("temp", r"(?im)^\.temp\s+\S+\s*$", f".temp {TEST_TEMP_C:g}"),
+                               ("vdd", r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$",
+                                f".param vdd={TEST_VDD:g}")):
+        text, count = re.subn(pattern, line, text)
+        replaced[key] = count
+    wrong = [key for key, count in replaced.items() if count != 1]
+    if wrong:
+        raise WaveformError(f"{header}: expected one line each for {', '.join(wrong)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "test_header.spice"
+    path.write_text(text)
+    return path
