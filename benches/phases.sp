@@ -41,6 +41,8 @@ VBB      bb_cm     0         0.35
 * Two fs periods (6.383 ns) settle the ring, two more are measured
 .save v(VDD) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4)
 +     v(xcore.g5) v(xcore.g6) v(xcore.g7) vdd#branch viclk#branch vicore#branch
+* KLU gives the sparse solver's answer in about two thirds of the time
+.options klu
 .tran 2p 13.4n 0 5p
 
 .control

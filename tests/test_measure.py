@@ -146,61 +146,95 @@ def test_power_rejects_partial_period():
 
 
 # ---------------------------------------------------------------- whole trimmed record
-def synthetic_outputs(h5_offset, h5_amplitude=0.3, q_error=1.0):
-    """I and Q for 3fs tones at the bench offsets and a 5fs tone at -h5_offset."""
-    offsets = [frontend.OFFSET_LOW, frontend.OFFSET_MAIN, frontend.OFFSET_HIGH]
-    amplitudes = [1.0, 0.98, 0.8]
-    stop = 256 * PERIOD
+AMPLITUDES = {frontend.OFFSET_LOW: 1.0, frontend.OFFSET_MAIN: 0.98, frontend.OFFSET_UPPER: 0.9,
+              frontend.OFFSET_HIGH: 0.8}
+
+
+def synthetic_outputs(h5_offset, h5_amplitude=0.3, q_error=1.0, fs_amplitude=0.002):
+    """I and Q for the corner run: 3fs tones, a 5fs tone at -h5_offset, an fs tone."""
+    offsets = list(frontend.OFFSETS_3FS)
+    stop = frontend.WINDOW_S
     frequencies, i_phasors, q_phasors = [], [], []
-    for offset, amplitude in zip(offsets, amplitudes):
+    for offset in offsets:
         frequencies.append(offset)
-        i_phasors.append(amplitude)
-        q_phasors.append(-1j * amplitude * q_error)
+        i_phasors.append(AMPLITUDES[offset])
+        q_phasors.append(-1j * AMPLITUDES[offset] * q_error)
     # the 5fs tone appears at -offset in I + jQ: I = cos, Q = -sin
     frequencies.append(h5_offset)
     i_phasors.append(h5_amplitude)
     q_phasors.append(1j * h5_amplitude)
-    time, in_phase = tone_record(frequencies, i_phasors, stop, step=200e-12)
-    _, quadrature = tone_record(frequencies, q_phasors, stop, step=200e-12)
-    return time, in_phase, quadrature, offsets, amplitudes
+    # the fs residue has no fixed sequence; here it sits in I alone
+    frequencies.append(frontend.OFFSET_FS)
+    i_phasors.append(fs_amplitude)
+    q_phasors.append(0.0)
+    time, in_phase = tone_record(frequencies, i_phasors, stop, step=50e-12)
+    _, quadrature = tone_record(frequencies, q_phasors, stop, step=50e-12)
+    return time, in_phase, quadrature, offsets
 
 
 def measure_outputs(time, in_phase, quadrature, offsets, h5_offset):
-    stop = 256 * PERIOD
-    fit_offsets = list(dict.fromkeys(offsets + [h5_offset]))
+    stop = frontend.WINDOW_S
+    fit_offsets = list(dict.fromkeys(offsets + [h5_offset, frontend.OFFSET_FS]))
     i_fit = fit_baseband(time, in_phase, fit_offsets, 0.0, stop)
     q_fit = fit_baseband(time, quadrature, fit_offsets, 0.0, stop)
     return fit_offsets, i_fit, q_fit
 
 
-def test_bench_offsets_keep_5fs_off_every_3fs_bin():
-    for offset in (frontend.OFFSET_LOW, frontend.OFFSET_MAIN, frontend.OFFSET_HIGH):
-        assert abs(frontend.OFFSET_H5 - offset) > FS_HZ / 512
+def test_bench_offsets_keep_every_tone_on_its_own_bin():
+    offsets = list(frontend.OFFSETS_3FS) + [frontend.OFFSET_H5, frontend.OFFSET_FS]
+    assert len(set(offsets)) == len(offsets)
+    assert frontend.OFFSET_LOW <= 1.25e6 and frontend.OFFSET_HIGH >= 10e6
+    assert frontend.OFFSET_MAIN == FS_HZ / 64
+    assert min(frontend.AROUND_FS) < frontend.OFFSET_FS < max(frontend.AROUND_FS)
 
 
 def test_trimmed_record_gives_known_figures():
-    time, i_sig, q_sig, offsets, amplitudes = synthetic_outputs(frontend.OFFSET_H5)
+    time, i_sig, q_sig, offsets = synthetic_outputs(frontend.OFFSET_H5)
     fit_offsets, i_fit, q_fit = measure_outputs(time, i_sig, q_sig, offsets, frontend.OFFSET_H5)
     port = 0.01
-    gains = [(measure.gain_db(i_fit[k], port), measure.gain_db(q_fit[k], port)) for k in range(3)]
+    gains = [(measure.gain_db(i_fit[k], port), measure.gain_db(q_fit[k], port)) for k in range(4)]
     assert gains[1][0] == pytest.approx(20 * math.log10(0.98 / port), abs=1e-3)
     assert gains[1][1] == pytest.approx(gains[1][0], abs=1e-3)
-    assert measure.bandwidth_drop_db(gains[0], gains[2]) == pytest.approx(-20 * math.log10(0.8), abs=1e-3)
-    assert min(measure.image_rejection_db(i_fit[k], q_fit[k]) for k in range(3)) > 60
-    h5 = measure.h5_relative_db(i_fit[3], q_fit[3], port, i_fit[1], q_fit[1], port)
+    assert measure.bandwidth_drop_db(gains[0], gains[3]) == pytest.approx(-20 * math.log10(0.8), abs=1e-3)
+    assert min(measure.image_rejection_db(i_fit[k], q_fit[k]) for k in range(4)) > 60
+    h5 = measure.h5_relative_db(i_fit[4], q_fit[4], port, i_fit[1], q_fit[1], port)
     assert h5 == pytest.approx(20 * math.log10(0.3 / 0.98), abs=1e-3)
+    assert abs(i_fit[5]) == pytest.approx(0.002, rel=1e-3)
 
 
 def test_5fs_tone_on_the_image_bin_spoils_the_reading():
     # placed at -fs/64, the 5fs response reads as a huge image of the main tone
-    time, i_sig, q_sig, offsets, _ = synthetic_outputs(frontend.OFFSET_MAIN)
+    time, i_sig, q_sig, offsets = synthetic_outputs(frontend.OFFSET_MAIN)
     fit_offsets, i_fit, q_fit = measure_outputs(time, i_sig, q_sig, offsets, frontend.OFFSET_MAIN)
     assert measure.image_rejection_db(i_fit[1], q_fit[1]) < 20
     assert abs(measure.gain_db(i_fit[1], 0.01) - 20 * math.log10(0.98 / 0.01)) > 1
 
 
 def test_q_gain_twice_i_is_seen():
-    time, i_sig, q_sig, offsets, _ = synthetic_outputs(frontend.OFFSET_H5, q_error=2.0)
+    time, i_sig, q_sig, offsets = synthetic_outputs(frontend.OFFSET_H5, q_error=2.0)
     fit_offsets, i_fit, q_fit = measure_outputs(time, i_sig, q_sig, offsets, frontend.OFFSET_H5)
     assert measure.gain_db(q_fit[1], 0.01) - measure.gain_db(i_fit[1], 0.01) == pytest.approx(6.02, abs=0.01)
     assert measure.image_rejection_db(i_fit[1], q_fit[1]) == pytest.approx(20 * math.log10(3), abs=0.01)
+
+
+# ---------------------------------------------------------------- interpolation
+def test_interpolation_is_exact_on_a_quadratic():
+    offsets = [2.0, 4.0, 5.0]
+    levels = [0.5 * offset ** 2 - offset + 3 for offset in offsets]
+    assert measure.interpolate_db(offsets, levels, 3.0) == pytest.approx(4.5 - 3 + 3, abs=1e-12)
+    assert measure.interpolate_db(list(reversed(offsets)), list(reversed(levels)), 3.0) == pytest.approx(4.5)
+
+
+def test_interpolation_returns_the_tone_at_its_own_offset():
+    assert measure.interpolate_db([1.0, 2.0, 4.0], [10.0, 20.0, 5.0], 4.0) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("offsets, levels, at, message", [
+    ([1.0, 2.0, 4.0], [1.0, 2.0, 3.0], 5.0, "outside"),
+    ([1.0, 2.0, 2.0], [1.0, 2.0, 3.0], 1.5, "differ"),
+    ([1.0, 2.0], [1.0, 2.0], 1.5, "three"),
+    ([1.0, 2.0, 4.0], [1.0, math.nan, 3.0], 1.5, "NaN"),
+])
+def test_bad_interpolation_fails(offsets, levels, at, message):
+    with pytest.raises(WaveformError, match=message):
+        measure.interpolate_db(offsets, levels, at)

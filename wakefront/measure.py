@@ -93,6 +93,28 @@ def h5_relative_db(i5, q5, wave5, i3, q3, wave3):
     return _db((image5 / abs(wave5)) / (wanted3 / abs(wave3)))
 
 
+def interpolate_db(offsets, levels, at):
+    """Level at ``at`` from the quadratic through three (offset, level) points."""
+    offsets = [float(offset) for offset in offsets]
+    levels = [float(level) for level in levels]
+    if len(offsets) != 3 or len(levels) != 3:
+        raise WaveformError("interpolation takes three offsets and three levels")
+    if len(set(offsets)) != 3:
+        raise WaveformError("interpolation offsets must differ")
+    if not all(math.isfinite(value) for value in offsets + levels + [at]):
+        raise WaveformError("NaN or infinite level")
+    if not min(offsets) <= at <= max(offsets):
+        raise WaveformError(f"offset {at:.6g} lies outside the tones {min(offsets):.6g} to {max(offsets):.6g}")
+    total = 0.0
+    for index, (offset, level) in enumerate(zip(offsets, levels)):
+        weight = 1.0
+        for other_index, other in enumerate(offsets):
+            if other_index != index:
+                weight *= (at - other) / (offset - other)
+        total += weight * level
+    return total
+
+
 def bandwidth_drop_db(gain_low_db, gain_high_db):
     """Worse of I and Q: gain at the low offset less gain at the high one."""
     return max(gain_low_db[0] - gain_high_db[0], gain_low_db[1] - gain_high_db[1])
