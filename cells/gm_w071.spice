@@ -5,16 +5,22 @@
 .subckt gm_w071 INP INN OUTP OUTN PBIAS GBIAS VDD VSS
 
 * The weight is 17 unit fingers against 24 in gm_w100 (0.7083), for
-* the tail and the pair alike. Equal finger widths keep both cells in
-* one model bin. Never build the ratio with m, which would share one
-* mismatch draw.
+* the tail and the pair alike, with the degeneration scaled by 24/17.
+* Equal finger widths keep both cells in one model bin. Never build the
+* ratio with m, which would share one mismatch draw.
 
 * ---- tail ----
 xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=17 l=1   nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
 
 * ---- input pair ----
-xin_p    OUTN   gate_p tail tail sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
-xin_n    OUTP   gate_n tail tail sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
+xin_p    OUTN   gate_p src_p src_p sky130_fd_pr__pfet_01v8 w=34 l=0.5 nf=34 ad=4.93 as=5.22 pd=43.9 ps=46.4
+xin_n    OUTP   gate_n src_n src_n sky130_fd_pr__pfet_01v8 w=34 l=0.5 nf=34 ad=4.93 as=5.22 pd=43.9 ps=46.4
+
+* ---- degeneration ----
+* 8.47 kohm, 24/17 of gm_w100's 6.0 kohm with the contact head of each
+* resistor counted, so the lengths are not in that ratio.
+xrs_p    tail   src_p  VSS  sky130_fd_pr__res_high_po w=1 l=24.9
+xrs_n    tail   src_n  VSS  sky130_fd_pr__res_high_po w=1 l=24.9
 
 * ---- input coupling ----
 * The resistor scales with the weight. The capacitor is larger than

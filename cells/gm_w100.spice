@@ -9,9 +9,18 @@
 xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=24 l=1   nf=24 ad=3.48 as=3.77 pd=31.0 ps=33.5
 
 * ---- input pair ----
-* n-well tied to the tail node to keep the source-gate voltage low at ss
-xin_p    OUTN   gate_p tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=24 ad=3.48 as=3.77 pd=31.0 ps=33.5
-xin_n    OUTP   gate_n tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=24 ad=3.48 as=3.77 pd=31.0 ps=33.5
+* 48 fingers put the pair near weak inversion, so 1/gm is about 4.6 kohm
+* and the degeneration sets more of the gain. Each n-well is tied to its
+* own source to keep the source-gate voltage low at ss.
+xin_p    OUTN   gate_p src_p src_p sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=48 ad=6.96 as=7.25 pd=61.9 ps=64.5
+xin_n    OUTP   gate_n src_n src_n sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=48 ad=6.96 as=7.25 pd=61.9 ps=64.5
+
+* ---- degeneration ----
+* 6.0 kohm a side. The gain is RL/(RS + 1/gm), -3.4 dB at tt into the
+* 7.2 kohm load, and the loop gain gm*RS raises the pair's IP3. The DC
+* drop across RS, 70 mV at ss_n40C_1v62, comes out of the tail's headroom.
+xrs_p    tail   src_p  VSS  sky130_fd_pr__res_high_po w=1 l=17.3
+xrs_n    tail   src_n  VSS  sky130_fd_pr__res_high_po w=1 l=17.3
 
 * ---- input coupling ----
 * 3.2 pF with 1.25 Mohm puts the low corner near 40 kHz. A longer

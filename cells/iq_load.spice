@@ -5,11 +5,12 @@
 .subckt iq_load IP IN QP QN VDD VSS
 
 * ---- loads ----
-* 8.7 kohm to VSS sets gain 1.7 for weight 1 and a 0.32 V output CM
-xrl_ip   IP  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
-xrl_in   IN  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
-xrl_qp   QP  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
-xrl_qn   QN  VSS VSS sky130_fd_pr__res_high_po w=1 l=25.3
+* 7.2 kohm to VSS sets gain 0.68 for weight 1 and a 0.27 V output CM
+* at tt, 0.20 V at ss_n40C_1v62
+xrl_ip   IP  VSS VSS sky130_fd_pr__res_high_po w=1 l=20.9
+xrl_in   IN  VSS VSS sky130_fd_pr__res_high_po w=1 l=20.9
+xrl_qp   QP  VSS VSS sky130_fd_pr__res_high_po w=1 l=20.9
+xrl_qn   QN  VSS VSS sky130_fd_pr__res_high_po w=1 l=20.9
 
 * ---- wire loads ----
 * three cell drains and the route to the output pin on each node

@@ -192,6 +192,40 @@ their current, a low overdrive only raises gm/Id, and Vds exceeds Vdsat by
 0.83 V. The CMFB sense, translation and error devices run at nA to a few µA
 below threshold by design and keep at least 0.18 V of Vds above Vdsat.
 
+1.8 Gain window
+---------------
+
+With the part trimmed once at test, code 7 is picked at every sign-off
+corner and the chain gained 35.2 to 38.5 dB. The gm-cells now take 8 dB
+out with source degeneration, because the match fixes the BBLNA gain and
+the mixer's. Each side of the pair carries RS = 6.0 kΩ between the tail and
+its source, and the cell gain is RL/(RS + 1/gm), about 0.68 at tt into
+loads of 7.2 kΩ. The pair is 48 fingers (34 in gm_w071), so 1/gm is about
+4.6 kΩ and RS sets most of the gain. gm_w071 scales the resistors by 24/17
+with the contact head counted, so the weight stays a ratio of like parts.
+gm_char gives a weight ratio of 0.70681 at tt and 0.7059 to 0.7079 over the
+corners.
+
+The table below gives the model bench at the four corners with the tester's
+code (runs ``gain_4`` of ``signoff sim`` on the cells of this section).
+
+==============  =========  =======  ==========  =======  ===========
+Corner          Gain, dB   NF, dB   IIP3, dBm   S11, dB  Output CM, V
+==============  =========  =======  ==========  =======  ===========
+tt_027C_1v80    29.01      9.26     −15.3       −17.1    0.268
+ss_n40C_1v62    28.25      9.81     −17.9       −12.4    0.201
+ss_085C_1v62    27.17      9.91     −15.0       −10.2    0.288
+ff_n40C_1v98    30.07      9.13     −16.0       −16.8    0.238
+==============  =========  =======  ==========  =======  ===========
+
+The noise figure sets how far the degeneration can go. The load's noise
+referred to the gm-cell input is RL/A² and dominates, so at a fixed gain
+the noise grows with RL and RS together while the IP3 grows with gm·RS.
+At ss_n40C_1v62 the DC drop across RS is 70 mV and the tail keeps 0.38 V
+of drain-source voltage against its 0.25 V budget. In 30 mismatch samples
+at tt the fs rejection was at least 38.1 dB, the noise figure at most
+9.53 dB and the gain 28.3 to 29.4 dB, all at code 7.
+
 2. Design failures
 ==================
 
@@ -323,6 +357,35 @@ Design current of the start-up check
     holds the pinned current within 20 % of the design equation at each
     corner, I = n·VT·ln(8)/Rs with Rs measured on a copy of the core resistor
     and n = 1.9, which gives 10.1 µA at tt.
+
+Gain 37.2 dB at tt with code 7
+    Once the part was trimmed at test to the highest code that reaches
+    −12 dB, code 7 was picked at every corner and the gain read 35.2 to
+    38.5 dB against the 26 to 32 dB window. The loads alone were first cut
+    to 3.5 kΩ, which gave 27.6 to 30.9 dB at a noise figure 0.1 dB higher,
+    but the output common mode fell to 0.13 V and the IIP3 did not move
+    (−27.3 to −23.8 dBm). In weak inversion gm·RL equals the output common
+    mode over n·VT, so 8 dB less gain costs the common mode a factor of 2.5.
+    The gain is now taken out by source degeneration (section 1.8).
+
+Noise figure 10.1 dB at ss_085C_1v62 with the full load
+    Degeneration of 7.7 kΩ into the 8.7 kΩ loads gave 27.1 to 29.9 dB and
+    an IIP3 of −15.5 to −13.3 dBm, but the load's noise referred to the
+    gm-cell input grows as RL/A², and the noise figure reached 10.13 dB at
+    ss_085C_1v62. The load was cut to 7.2 kΩ and RS to 6.0 kΩ, which keeps
+    A near 0.68 with less of both.
+
+Doubling the pair width gained less than estimated
+    The pair at 48 fingers lowered 1/gm only from 5.2 to 4.6 kΩ, because it
+    was already near weak inversion, and the gain at tt fell to 28.6 dB. RS
+    was cut from 6.5 to 6.0 kΩ to centre the window again.
+
+Copied tail no longer caught
+    With the degenerated cells a gm_w071 tail copied from gm_w100 moves the
+    weight to 0.790 only, and the model read 26.5 dB of fs rejection at tt,
+    too close to the limit for the planted fault to fail the mismatch row
+    reliably. That fault stays in, and a second one, which copies the
+    degeneration resistors, gives a weight of 0.853 and 21.9 dB.
 
 2.4 Frontend bench
 ------------------
@@ -725,5 +788,6 @@ antenna. The in-band IIP3 is −20.1 dBm at tt, −13.7 and −10.7 dBm at the
 slow corners and −25.4 dBm at ff_n40C_1v98 (CI run above), against the
 stretch aim of −12 dBm. The intercept falls as the code and the gain rise,
 because the gm-cells see the larger BBLNA swing. At 1.62 V and code 0 it
-reads −11.8 dBm. A source-degenerated gm-cell, whose weight a
-poly-resistor ratio would also set, is the lever that is left.
+reads −11.8 dBm. The degenerated gm-cells of section 1.8 raise it to
+−17.9 to −15.0 dBm with the tester's code 7, and more degeneration would
+take the noise figure at ss_085C_1v62 over 10 dB.
