@@ -65,8 +65,9 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        half what it must be.
      - Sigma of at most 1 % for each gain and weight, 0.5 % systematic.
      - Exists: fs_rejection_mismatch on the model bench (30 samples at every
-       corner) and the planted fault ``tests/faults/gm_w071_degeneration_copied.patch``,
-       which must fail it.
+       corner) and the planted faults ``tests/faults/gm_w071_tail_copied.patch``
+       and ``tests/faults/gm_w071_degeneration_copied.patch``, which must fail
+       it.
    * - F6
      - medium
      - Switch gates and clock lines take 2.8 to 4.3 mW against 2.1 mW planned.
