@@ -65,10 +65,21 @@ Temperature                             −40 to 85 °C
 Clock                                   1.2533 GHz, 50 Ω source, 40 ps edges
 Wanted input                            3fs + offset, 940 MHz band
 Source                                  50 Ω antenna through a 1:2 balun, Q = 20
+RF pad and ESD capacitance              0.25 pF from each of RFP and RFN to VSS
+Balun centre tap                        AC ground only, at most 1 nF to VSS
 Baseband common mode                    0.35 V, held by the BBLNA loops
 I and Q output common mode              0.27 V at tt, set by the gm-cells and loads
 I and Q load                            about 0.5 pF per output
 ======================================  ========================================
+
+The balun's centre tap must not have a DC path to ground or a supply,
+because the switches would carry it to every baseband node and pull the
+BBLNA inputs off their common mode. RFP and RFN take their DC from the
+baseband through the switches. A centre-tap capacitor larger than 1 nF
+slows the DC restore of the RF and baseband nodes. The frontend bench and
+the model carry the 0.25 pF pads, and the bench carries the 1 nF centre
+tap. The model treats the balanced secondary as one coil, so the centre tap
+carries no current there and its capacitor has no effect on the figures.
 
 The four sign-off corners are tt_027C_1v80, ss_n40C_1v62 and ss_085C_1v62
 (slow resistors and capacitors) and ff_n40C_1v98 (fast resistors and

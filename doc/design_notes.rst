@@ -408,6 +408,31 @@ Integration time
     with reltol = 1e-3 took 3.9 minutes on the same deck and moved S11 by
     0.02 dB and the gains by 0.01 dB, so the bench uses it.
 
+CI over a two-core machine's reach
+    The frontend bench took 58.9 CPU-minutes at tt_027C_1v80 (``signoff
+    sim`` of the bench as it stood on commit f1e5d93), because its tester,
+    trimmed and fs runs simulated 84, 276 and 84 clock periods at about 8 s
+    a period. Three changes cut it. The solver options were measured on a
+    copy of the tester deck: KLU, a 20 ps step ceiling, reltol = 2e-3 and
+    trtol = 14 together run a period in about 40 % of the time and moved S11
+    by 0.05 dB and the gains by less than 0.01 dB. Device bypass saved a
+    further fifth but moved the gains by 0.16 dB and the single-tone image
+    rejection from 67 to 49 dB, so it is not used. The tester window was
+    cut to 32 periods, which moved its reflection by 0.0005, and the settle
+    to 16 periods. The fs tone now rides in the trimmed run at 5fs/256
+    beside 3fs tones at fs/256, fs/64, 6fs/256 and 9fs/256, and the 3fs
+    response at its offset is interpolated through the three nearest 3fs
+    tones, so the fs run is gone.
+
+Trimmed window of 128 periods
+    A 128-period window on a grid of fs/128 would have halved the trimmed
+    run, with the low tone at fs/256 fitted over half its cycle. On a
+    synthetic record with exact tones and no drift the fit read that tone
+    0.15 dB high in Q, because half a sine is nearly a parabola and the fit
+    carries a quadratic drift for the coupling capacitors' settling. The
+    window stays at 256 periods, one whole cycle of the tone at fs/256 and
+    the least that holds a tone at 1.25 MHz or below.
+
 2.5 Mixer core layout
 ---------------------
 

@@ -34,10 +34,12 @@ TESTER_S       = 32 * PERIOD_S
 WINDOW_S       = 256 * PERIOD_S
 TONE_DBM       = -55.0       # a tone; small-signal, so third-order products stay off the image bins
 OUTPUT_LOAD_F  = 0.5e-12
-# KLU and a 20 ps step ceiling halve the run time and move S11 and the gains
-# by less than 0.04 dB against the sparse solver at 10 ps.
+# KLU, a 20 ps step ceiling and the looser tolerances below take 60 % off
+# the run time and move S11 by 0.05 dB and the gains by less than 0.01 dB
+# against the sparse solver at 10 ps and reltol 1e-3. Device bypass, which
+# would save another fifth, moved the gains by 0.2 dB and is not used.
 MAX_STEP_S     = 20e-12
-SOLVER         = "klu"
+OPTIONS        = "klu reltol=2e-3 trtol=14"
 
 # Offsets from each tone's harmonic. The window's bin is fs/256, so the
 # lowest tone is 1.22 MHz and the highest 11.0 MHz.
@@ -160,7 +162,7 @@ def write_deck(run, folder, vdd, header, netlist):
 
     saved = SAVED + [f"i(v{name})" for name in instances]
     lines += [
-        f".options reltol=1e-3 {SOLVER}",
+        f".options {OPTIONS}",
         ".save " + " ".join(saved),
         f".tran 5p {run.stop_s + 100e-12:.12g} 0 {MAX_STEP_S:.4g}",
         ".control",
