@@ -486,8 +486,10 @@ The model ran three times for one parameter set
 The baseband deck found no operating point in a sample at 1.62 V
     Direct Newton iteration from the nodesets failed in two of eight samples
     at tt with the supply at 1.62 V. The decks now allow gmin stepping
-    (``optran 0 1 0 0 1u 0``) but still no source stepping and no transient
-    operating point. The gmin-stepping notes that ngspice then writes broke
+    but still no source stepping and no transient operating point. The
+    baseband deck tries the direct iteration first (``optran 1 1 0 0 1u 0``)
+    since section 5.2 added its noise runs, and the two-tone deck goes
+    straight to gmin stepping (``optran 0 1 0 0 1u 0``). The gmin-stepping notes that ngspice then writes broke
     echoed lines in the log, so its messages now go to a file of their own,
     which is checked for faults as well.
 
@@ -503,6 +505,33 @@ Mismatch moved one BBLNA's outputs 160 mV below VCM
     The model bench now voids a code only when a node is 0.25 V from VCM,
     which a latched loop exceeds, prints the largest offset of each run, and
     counts a sample outside its working state as a failing part.
+
+The BBLNA noise was read at a termination of the wrong window
+    The baseband deck drove every node through a fixed 570 Ω, derived from
+    a window of 0.11, while the switch deck reads 0.085 at tt and 0.066 at
+    ss_085C_1v62, and the BBLNA noise was added per path outside the
+    mixer's solve. The switch deck now runs first, with VCM from a bias
+    block of its own placed after the core so that the core keeps its
+    draws, and the baseband deck takes each node's termination from the
+    measured switches. The BBLNA noise is split and carried through the
+    solve as section 5.2 describes. The figure fell by 0.4 dB at tt and
+    0.9 dB at the slow corners.
+
+The open termination stalled the operating point
+    With the open termination at 1 GΩ the coupling node was all but
+    floating, gmin stepping failed in the noise runs of mismatch samples,
+    and ngspice went on with the last noise spectrum, which the deck then
+    echoed as the next path's. The open termination is 1 MΩ, every noise
+    run starts from ``destroy all`` so that a failed one leaves nothing to
+    read, and the error in the log voids the deck as before.
+
+The noise runs doubled the baseband deck
+    The split of section 5.2 needs 14 noise runs at the code of the
+    estimate where 6 ran before, and every analysis found its operating
+    point again by gmin stepping, about 0.25 s each. The deck now runs
+    .noise at that code only, tries the direct iteration first, and takes
+    1.3 to 3 s where it took 4 to 7 s. The bias block adds about 1.5 s to
+    each switch deck of a mismatch sample.
 
 3. Mixer core layout
 ====================
@@ -625,7 +654,7 @@ ss, is the lever that is left.
 4.3 Noise figure
 ----------------
 
-The model estimates a DSB noise figure of 9.71 dB at tt_027C_1v80 against
+The model estimates a DSB noise figure of 8.28 dB at tt_027C_1v80 against
 the architecture's aim of 7 dB (the limit is 10 dB). The BBLNA's input noise
 sets it, as section 5.2 shows. Halving that noise needs about twice the
 BBLNA current, which the power ceiling of section 4.1 does not allow.
@@ -635,16 +664,19 @@ BBLNA current, which the power ceiling of section 4.1 does not allow.
 
 The model (``model/wakefront_model.sv``) takes every parameter from block
 decks that the model bench simulates at the same corner and mismatch sample
-(``wakefront/blocks.py``). The baseband deck holds the four BBLNAs, six
-gm-cells, I/Q load and bias of the top in one netlist, so each path has its
-own draw, and gives each node's admittance, each path's transfer to I and Q
-and the .noise densities at every code asked for. The switch deck clocks
-the extracted core from driven CK, CKB and enable windows with both RF
-sides and every baseband node held by sources, and gives each of the 16
-switches its window, centre and on-resistance from its conductance in time,
-with the charge of its gate edges cancelled between two runs of swapped RF
-levels. An AC run with every gate low gives the core's own RF node
-capacitance, 0.30 pF a side at tt.
+(``wakefront/blocks.py``). The switch deck runs first. It clocks the
+extracted core from driven CK, CKB and enable windows with both RF sides and
+every baseband node held at the VCM of a bias block in the same deck, and
+gives each of the 16 switches its window, centre and on-resistance from its
+conductance in time, with the charge of its gate edges cancelled between two
+runs of swapped RF levels. An AC run with every gate low gives the core's
+own RF node capacitance, 0.30 pF a side at tt. The baseband deck holds the
+four BBLNAs, six gm-cells, I/Q load and bias of the top in one netlist, so
+each path has its own draw. Each node is driven through a noiseless
+resistance R = 1/Σ x/(Rth + rsw) over the two switches that feed it, with
+Rth the real part of the balun's side source at 3fs (74.6 Ω). The deck
+gives each node's admittance, each path's transfer to I and Q and, at the
+code of the estimate only, the .noise runs of section 5.2.
 
 5.1 Mixer model
 ---------------
@@ -663,27 +695,58 @@ and C, which the pytest cases use for their closed forms.
 
 The DSB noise figure sums the source and balun noise of every odd harmonic
 up to 31fs through the model's own transfer, the white noise of each switch
-averaged over its window, and the .noise densities of the baseband chain at
-the I and Q outputs. It is an estimate, because ngspice has no periodic
-noise analysis and its devices are silent in transient. At tt_027C_1v80 and
-the model's trim code 3, the noise at I splits as below, relative to the
-antenna's own noise in both sidebands of 3fs (model bench at tt, nominal,
-on commit 3165c32 with the NF breakdown printed).
+averaged over its window, the BBLNA's input noise carried through the
+mixer's switched-node solve, and the rest of the baseband chain's .noise
+density at the I and Q outputs. It is an estimate, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+Each BBLNA half is described by a noise voltage e in series with its input,
+a current i drawn from its node, and the real part of their correlation.
+The baseband deck reads the output noise of each path with every node
+terminated by the mixer's resistance, shorted (1 Ω) and open (1 MΩ), all
+noiseless, and solves the three densities from the output density
+|A|²|Gs·e − i|²/|Gs + Y|² of each half. The model's solve at 3fs gives the
+mixer's own conductance matrix G between the eight nodes, so that each
+amplifier sees u = (G − Y)⁻¹(G·e + i). G carries the charge that the RF node
+hands from one switch to the next (about 20 % of a node's own conductance
+at tt), so the noise of one node reaches the neighbouring paths and adds
+coherently at I and Q. The two halves are taken to be alike and
+independent, and the imaginary part of the correlation is not measured.
+The rest of the chain is the noise at I and Q less what the BBLNA outputs
+carry at the mixer's termination.
+
+At tt_027C_1v80 and code 7 the noise at I splits as below, relative to the
+antenna's own noise in both sidebands of 3fs. The BBLNA's input noise
+there is 3.7 nV/√Hz and 1.9 pA/√Hz per node with a correlation of −0.31.
 
 ==================  ======
 Source              Share
 ==================  ======
-Antenna and balun   1.67
-Switches            0.45
-BBLNA input         5.66
-gm-cells and load   1.57
-Noise factor        9.36
+Antenna and balun   1.62
+Switches            0.51
+BBLNA input         4.02
+gm-cells and load   0.57
+Noise factor        6.73
 ==================  ======
 
-The figure is 9.71 dB against the limit of 10 dB, and the BBLNA sets it.
-Its input noise of 2.7 nV/√Hz follows from a Gm of 4.3 mS, which the match
-and the power ceiling fixed in sections 1.5 and 4.1. The architecture's
-7 dB aim is not met.
+The table below gives the figure at the four corners with the node
+terminations that the switches give, against the former estimate, which
+drove every node through a fixed 570 Ω and added the BBLNA noise per path
+outside the mixer's solve.
+
+==============  ===========  ===========  ============
+Corner          Termination  NF, dB       NF, dB
+                Ω            estimate     fixed 570 Ω
+==============  ===========  ===========  ============
+tt_027C_1v80    582          8.28         8.65
+ss_n40C_1v62    766          8.37         9.27
+ss_085C_1v62    856          8.37         9.29
+ff_n40C_1v98    470          8.61         8.54
+==============  ===========  ===========  ============
+
+The fixed termination overstated the BBLNA noise most at the slow corners,
+where the narrower windows give each node a higher source resistance and
+divide the BBLNA's series noise less than the signal's.
 
 5.3 Trim code of the model
 --------------------------

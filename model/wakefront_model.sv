@@ -167,6 +167,10 @@ endmodule
 // for the period and drained by their admittance Y. The charge balance of
 // the eight nodes then gives v. Section 3.2.2 of the thesis is the limit of
 // small L and C.
+//
+// At 3fs the mixer's own conductance matrix G (charge per period into node
+// m per volt on node p, times fs) and (G - Y)^-1 are given out as well, for
+// the noise of the baseband amplifiers.
 module wakefront_mixer #(
   parameter int HARMONICS = 16
 ) (
@@ -188,7 +192,10 @@ module wakefront_mixer #(
   output real zin_re,
   output real zin_im,
   output real switch_re [0:63],
-  output real switch_im [0:63]
+  output real switch_im [0:63],
+  output real conductance [0:63],
+  output real inverse_re [0:63],
+  output real inverse_im [0:63]
 );
   import wakefront_complex::*;
 
@@ -214,9 +221,11 @@ module wakefront_mixer #(
   real charge_im [0:7];
   real current_re, current_im;
 
-  // node system: columns 0..7 per node voltage, 8 the EMF, 9..24 one per switch
-  real sys_re [0:199];
-  real sys_im [0:199];
+  // node system: columns 0..7 per node voltage, 8 the EMF, 9..24 one per
+  // switch, 25..32 one per current drawn from a node
+  localparam int COLUMNS = 33;
+  real sys_re [0:8*COLUMNS-1];
+  real sys_im [0:8*COLUMNS-1];
 
   // results of the 2x2 helpers
   real e11, e12, e21, e22;
@@ -455,51 +464,51 @@ module wakefront_mixer #(
   endtask
 
   // ---------------------------------------------------------------- 8x8 complex solve
-  // Gauss-Jordan with partial pivoting on sys (8 rows of 25); columns 8..24
-  // are right-hand sides and hold the solutions afterwards.
+  // Gauss-Jordan with partial pivoting on sys (8 rows of COLUMNS); columns
+  // 8 onwards are right-hand sides and hold the solutions afterwards.
   task automatic solve8();
     int pivot;
     real best, size, fr, fi, dr, di, tr, ti;
     for (int col = 0; col < 8; col++) begin
       pivot = col;
-      best = sys_re[25 * col + col] ** 2 + sys_im[25 * col + col] ** 2;
+      best = sys_re[COLUMNS * col + col] ** 2 + sys_im[COLUMNS * col + col] ** 2;
       for (int row = col + 1; row < 8; row++) begin
-        size = sys_re[25 * row + col] ** 2 + sys_im[25 * row + col] ** 2;
+        size = sys_re[COLUMNS * row + col] ** 2 + sys_im[COLUMNS * row + col] ** 2;
         if (size > best) begin
           best = size;
           pivot = row;
         end
       end
       if (pivot != col)
-        for (int k = 0; k < 25; k++) begin
-          tr = sys_re[25 * col + k];  sys_re[25 * col + k] = sys_re[25 * pivot + k];  sys_re[25 * pivot + k] = tr;
-          ti = sys_im[25 * col + k];  sys_im[25 * col + k] = sys_im[25 * pivot + k];  sys_im[25 * pivot + k] = ti;
+        for (int k = 0; k < COLUMNS; k++) begin
+          tr = sys_re[COLUMNS * col + k];  sys_re[COLUMNS * col + k] = sys_re[COLUMNS * pivot + k];  sys_re[COLUMNS * pivot + k] = tr;
+          ti = sys_im[COLUMNS * col + k];  sys_im[COLUMNS * col + k] = sys_im[COLUMNS * pivot + k];  sys_im[COLUMNS * pivot + k] = ti;
         end
-      dr = sys_re[25 * col + col];
-      di = sys_im[25 * col + col];
+      dr = sys_re[COLUMNS * col + col];
+      di = sys_im[COLUMNS * col + col];
       size = dr * dr + di * di;
       for (int row = 0; row < 8; row++) begin
         if (row == col)
           continue;
-        fr = (sys_re[25 * row + col] * dr + sys_im[25 * row + col] * di) / size;
-        fi = (sys_im[25 * row + col] * dr - sys_re[25 * row + col] * di) / size;
-        for (int k = col; k < 25; k++) begin
-          tr = sys_re[25 * row + k] - (fr * sys_re[25 * col + k] - fi * sys_im[25 * col + k]);
-          ti = sys_im[25 * row + k] - (fr * sys_im[25 * col + k] + fi * sys_re[25 * col + k]);
-          sys_re[25 * row + k] = tr;
-          sys_im[25 * row + k] = ti;
+        fr = (sys_re[COLUMNS * row + col] * dr + sys_im[COLUMNS * row + col] * di) / size;
+        fi = (sys_im[COLUMNS * row + col] * dr - sys_re[COLUMNS * row + col] * di) / size;
+        for (int k = col; k < COLUMNS; k++) begin
+          tr = sys_re[COLUMNS * row + k] - (fr * sys_re[COLUMNS * col + k] - fi * sys_im[COLUMNS * col + k]);
+          ti = sys_im[COLUMNS * row + k] - (fr * sys_im[COLUMNS * col + k] + fi * sys_re[COLUMNS * col + k]);
+          sys_re[COLUMNS * row + k] = tr;
+          sys_im[COLUMNS * row + k] = ti;
         end
       end
     end
     for (int row = 0; row < 8; row++) begin
-      dr = sys_re[25 * row + row];
-      di = sys_im[25 * row + row];
+      dr = sys_re[COLUMNS * row + row];
+      di = sys_im[COLUMNS * row + row];
       size = dr * dr + di * di;
-      for (int k = 8; k < 25; k++) begin
-        tr = (sys_re[25 * row + k] * dr + sys_im[25 * row + k] * di) / size;
-        ti = (sys_im[25 * row + k] * dr - sys_re[25 * row + k] * di) / size;
-        sys_re[25 * row + k] = tr;
-        sys_im[25 * row + k] = ti;
+      for (int k = 8; k < COLUMNS; k++) begin
+        tr = (sys_re[COLUMNS * row + k] * dr + sys_im[COLUMNS * row + k] * di) / size;
+        ti = (sys_im[COLUMNS * row + k] * dr - sys_re[COLUMNS * row + k] * di) / size;
+        sys_re[COLUMNS * row + k] = tr;
+        sys_im[COLUMNS * row + k] = ti;
       end
     end
   endtask
@@ -517,7 +526,7 @@ module wakefront_mixer #(
     for (int h = 0; h < HARMONICS; h++) begin
       omega = 2.0 * PI * ((2 * h + 1) * fs_hz + offset_hz);
       l_h   = zth_im[h] / omega;
-      for (int k = 0; k < 200; k++) begin
+      for (int k = 0; k < 8 * COLUMNS; k++) begin
         sys_re[k] = 0.0;
         sys_im[k] = 0.0;
       end
@@ -536,8 +545,8 @@ module wakefront_mixer #(
         current_emf_re[side] = current_re;
         current_emf_im[side] = current_im;
         for (int m = 0; m < 8; m++) begin
-          sys_re[25 * m + 8] -= charge_re[m] * fs_hz;
-          sys_im[25 * m + 8] -= charge_im[m] * fs_hz;
+          sys_re[COLUMNS * m + 8] -= charge_re[m] * fs_hz;
+          sys_im[COLUMNS * m + 8] -= charge_im[m] * fs_hz;
         end
 
         // one node at a time at unit voltage; the same charges answer a
@@ -552,24 +561,28 @@ module wakefront_mixer #(
           current_node_im[8 * side + p] = current_im;
           column = 9 + 2 * (side == 0 ? p : (p + 4) % 8) + side;
           for (int m = 0; m < 8; m++) begin
-            sys_re[25 * m + p] += charge_re[m] * fs_hz;
-            sys_im[25 * m + p] += charge_im[m] * fs_hz;
-            sys_re[25 * m + column] -= charge_re[m] * fs_hz;
-            sys_im[25 * m + column] -= charge_im[m] * fs_hz;
+            sys_re[COLUMNS * m + p] += charge_re[m] * fs_hz;
+            sys_im[COLUMNS * m + p] += charge_im[m] * fs_hz;
+            sys_re[COLUMNS * m + column] -= charge_re[m] * fs_hz;
+            sys_im[COLUMNS * m + column] -= charge_im[m] * fs_hz;
           end
         end
       end
 
-      // nodes drain through their admittance
+      // nodes drain through their admittance; the mixer's own part is kept at 3fs
       for (int m = 0; m < 8; m++) begin
-        sys_re[25 * m + m] -= y_re[m];
-        sys_im[25 * m + m] -= y_im[m];
+        if (h == 1)
+          for (int p = 0; p < 8; p++)
+            conductance[8 * m + p] = sys_re[COLUMNS * m + p];
+        sys_re[COLUMNS * m + m] -= y_re[m];
+        sys_im[COLUMNS * m + m] -= y_im[m];
+        sys_re[COLUMNS * m + 25 + m] = 1.0;
       end
       solve8();
 
       for (int k = 0; k < 4; k++) begin
-        d_re[4 * h + k] = sys_re[25 * k + 8] - sys_re[25 * (k + 4) + 8];
-        d_im[4 * h + k] = sys_im[25 * k + 8] - sys_im[25 * (k + 4) + 8];
+        d_re[4 * h + k] = sys_re[COLUMNS * k + 8] - sys_re[COLUMNS * (k + 4) + 8];
+        d_im[4 * h + k] = sys_im[COLUMNS * k + 8] - sys_im[COLUMNS * (k + 4) + 8];
       end
 
       // at 3fs: the load at the secondary terminals and each switch's transfer
@@ -580,10 +593,10 @@ module wakefront_mixer #(
           sr = current_emf_re[side];
           si = current_emf_im[side];
           for (int p = 0; p < 8; p++) begin
-            sr += current_node_re[8 * side + p] * sys_re[25 * p + 8]
-                - current_node_im[8 * side + p] * sys_im[25 * p + 8];
-            si += current_node_re[8 * side + p] * sys_im[25 * p + 8]
-                + current_node_im[8 * side + p] * sys_re[25 * p + 8];
+            sr += current_node_re[8 * side + p] * sys_re[COLUMNS * p + 8]
+                - current_node_im[8 * side + p] * sys_im[COLUMNS * p + 8];
+            si += current_node_re[8 * side + p] * sys_im[COLUMNS * p + 8]
+                + current_node_im[8 * side + p] * sys_re[COLUMNS * p + 8];
           end
           ar = side == 0 ? emf_re[h] : -emf_re[h];
           ai = side == 0 ? emf_im[h] : -emf_im[h];
@@ -594,8 +607,13 @@ module wakefront_mixer #(
         zin_im = li;
         for (int s = 0; s < 16; s++)
           for (int k = 0; k < 4; k++) begin
-            switch_re[4 * s + k] = sys_re[25 * k + 9 + s] - sys_re[25 * (k + 4) + 9 + s];
-            switch_im[4 * s + k] = sys_im[25 * k + 9 + s] - sys_im[25 * (k + 4) + 9 + s];
+            switch_re[4 * s + k] = sys_re[COLUMNS * k + 9 + s] - sys_re[COLUMNS * (k + 4) + 9 + s];
+            switch_im[4 * s + k] = sys_im[COLUMNS * k + 9 + s] - sys_im[COLUMNS * (k + 4) + 9 + s];
+          end
+        for (int m = 0; m < 8; m++)
+          for (int p = 0; p < 8; p++) begin
+            inverse_re[8 * m + p] = sys_re[COLUMNS * m + 25 + p];
+            inverse_im[8 * m + p] = sys_im[COLUMNS * m + 25 + p];
           end
       end
     end
@@ -642,6 +660,14 @@ endmodule
 // the lower sideband is taken to have the magnitude of the upper one. A
 // switch is a white EMF of 4kT rsw in series while it conducts, whose window
 // average has a density of 4kT rsw/x.
+//
+// Each BBLNA half holds a noise voltage e in series with its input and a
+// current i drawn from its node, with densities v and i and the real part
+// vi of <e i*>, alike for both nodes of a path. The node voltages solve
+// (G - Y) v = Y e + i, so the amplifier sees u = v + e = (G - Y)^-1 (G e + i),
+// and the mixer carries each node's noise into the others through G. The
+// imaginary part of <e i*> is taken as zero; G is real, so it would enter
+// only through the phase of Y.
 module wakefront_noise #(
   parameter int HARMONICS = 16
 ) (
@@ -654,11 +680,16 @@ module wakefront_noise #(
   input  real out_im [0:HARMONICS-1],
   input  real switch_re [0:63],
   input  real switch_im [0:63],
+  input  real conductance [0:63],
+  input  real inverse_re [0:63],
+  input  real inverse_im [0:63],
   input  real x [0:15],
   input  real rsw_ohm [0:15],
   input  real h_re [0:3],
   input  real h_im [0:3],
-  input  real nbb [0:3],
+  input  real nbb_v [0:3],
+  input  real nbb_i [0:3],
+  input  real nbb_vi [0:3],
   input  real ngm,
   output real source,
   output real switches,
@@ -672,7 +703,8 @@ module wakefront_noise #(
   localparam real KB = 1.380649e-23;
 
   always @* begin : contributions
-    complex_number total;
+    complex_number total, weight, drawn, series;
+    complex_number along [0:7];
     source = 0.0;
     for (int h = 0; h < HARMONICS; h++)
       source += 2.0 * squared(div(cmplx(out_re[h], out_im[h]), cmplx(emf_re[h], emf_im[h])))
@@ -688,9 +720,23 @@ module wakefront_noise #(
       switches += squared(total) * 4.0 * KB * temp_k * rsw_ohm[s] / x[s];
     end
 
+    // output per unit current drawn from each node, then per unit series voltage
+    for (int p = 0; p < 8; p++) begin
+      along[p] = cmplx(0.0);
+      for (int m = 0; m < 8; m++) begin
+        weight = scale(cmplx(h_re[m % 4], h_im[m % 4]), m < 4 ? 1.0 : -1.0);
+        along[p] = add(along[p], mul(weight, cmplx(inverse_re[8 * m + p], inverse_im[8 * m + p])));
+      end
+    end
     bblna = 0.0;
-    for (int k = 0; k < 4; k++)
-      bblna += squared(cmplx(h_re[k], h_im[k])) * nbb[k];
+    for (int m = 0; m < 8; m++) begin
+      drawn = along[m];
+      series = cmplx(0.0);
+      for (int p = 0; p < 8; p++)
+        series = add(series, scale(along[p], conductance[8 * p + m]));
+      bblna += squared(series) * nbb_v[m % 4] + squared(drawn) * nbb_i[m % 4]
+             + 2.0 * (series.re * drawn.re + series.im * drawn.im) * nbb_vi[m % 4];
+    end
     gm = ngm;
 
     factor = (source + switches + bblna + gm) / reference;
@@ -723,7 +769,9 @@ module wakefront_model (
   input  real h_i_im [0:3],
   input  real h_q_re [0:3],
   input  real h_q_im [0:3],
-  input  real nbb [0:3],
+  input  real nbb_v [0:3],
+  input  real nbb_i [0:3],
+  input  real nbb_vi [0:3],
   input  real ngm_i,
   input  real ngm_q,
   input  real ip3_d_v,
@@ -768,6 +816,9 @@ module wakefront_model (
   real q_im [0:HARMONICS-1];
   real switch_re [0:63];
   real switch_im [0:63];
+  real conductance [0:63];
+  real inverse_re [0:63];
+  real inverse_im [0:63];
   real factor_i, factor_q;
 
   // ---------------------------------------------------------------- blocks
@@ -786,7 +837,8 @@ module wakefront_model (
     .emf_re(emf_re), .emf_im(emf_im), .zth_re(zth_re), .zth_im(zth_im),
     .x(x), .tau_s(tau_s), .rsw_ohm(rsw_ohm), .y_re(y_re), .y_im(y_im),
     .d_re(d_re), .d_im(d_im), .zin_re(zin_side_re), .zin_im(zin_side_im),
-    .switch_re(switch_re), .switch_im(switch_im)
+    .switch_re(switch_re), .switch_im(switch_im), .conductance(conductance),
+    .inverse_re(inverse_re), .inverse_im(inverse_im)
   );
 
   wakefront_recombination #(.HARMONICS(HARMONICS)) recombination_i (
@@ -800,8 +852,9 @@ module wakefront_model (
   wakefront_noise #(.HARMONICS(HARMONICS)) noise_at_i (
     .temp_k(temp_k), .source_ohm(source_ohm),
     .emf_re(emf_re), .emf_im(emf_im), .zth_re(zth_re), .out_re(i_re), .out_im(i_im),
-    .switch_re(switch_re), .switch_im(switch_im), .x(x), .rsw_ohm(rsw_ohm),
-    .h_re(h_i_re), .h_im(h_i_im), .nbb(nbb), .ngm(ngm_i),
+    .switch_re(switch_re), .switch_im(switch_im), .conductance(conductance),
+    .inverse_re(inverse_re), .inverse_im(inverse_im), .x(x), .rsw_ohm(rsw_ohm),
+    .h_re(h_i_re), .h_im(h_i_im), .nbb_v(nbb_v), .nbb_i(nbb_i), .nbb_vi(nbb_vi), .ngm(ngm_i),
     .source(noise_i[0]), .switches(noise_i[1]), .bblna(noise_i[2]), .gm(noise_i[3]),
     .reference(noise_i[4]), .factor(factor_i)
   );
@@ -809,8 +862,9 @@ module wakefront_model (
   wakefront_noise #(.HARMONICS(HARMONICS)) noise_at_q (
     .temp_k(temp_k), .source_ohm(source_ohm),
     .emf_re(emf_re), .emf_im(emf_im), .zth_re(zth_re), .out_re(q_re), .out_im(q_im),
-    .switch_re(switch_re), .switch_im(switch_im), .x(x), .rsw_ohm(rsw_ohm),
-    .h_re(h_q_re), .h_im(h_q_im), .nbb(nbb), .ngm(ngm_q),
+    .switch_re(switch_re), .switch_im(switch_im), .conductance(conductance),
+    .inverse_re(inverse_re), .inverse_im(inverse_im), .x(x), .rsw_ohm(rsw_ohm),
+    .h_re(h_q_re), .h_im(h_q_im), .nbb_v(nbb_v), .nbb_i(nbb_i), .nbb_vi(nbb_vi), .ngm(ngm_q),
     .source(noise_q[0]), .switches(noise_q[1]), .bblna(noise_q[2]), .gm(noise_q[3]),
     .reference(noise_q[4]), .factor(factor_q)
   );

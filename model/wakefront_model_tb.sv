@@ -20,7 +20,9 @@ module wakefront_model_tb;
   real h_i_im [0:3];
   real h_q_re [0:3];
   real h_q_im [0:3];
-  real nbb [0:3];
+  real nbb_v [0:3];
+  real nbb_i [0:3];
+  real nbb_vi [0:3];
   real ngm_i, ngm_q, ip3_d_v;
 
   // ---------------------------------------------------------------- model outputs
@@ -168,8 +170,11 @@ module wakefront_model_tb;
       read_value($sformatf("h_k%0d_q_re", k), h_q_re[k]);
       read_value($sformatf("h_k%0d_q_im", k), h_q_im[k]);
     end
-    for (int k = 0; k < 4; k++)
-      read_value($sformatf("nbb_k%0d", k), nbb[k]);
+    for (int k = 0; k < 4; k++) begin
+      read_value($sformatf("nbb_v_k%0d", k),  nbb_v[k]);
+      read_value($sformatf("nbb_i_k%0d", k),  nbb_i[k]);
+      read_value($sformatf("nbb_vi_k%0d", k), nbb_vi[k]);
+    end
     read_value("ngm_i",   ngm_i);
     read_value("ngm_q",   ngm_q);
     read_value("ip3_d_v", ip3_d_v);
@@ -192,8 +197,14 @@ module wakefront_model_tb;
       require(x[s] > 0.0 && x[s] < 1.0, $sformatf("x_p%0d_%s must lie in (0, 1)", s / 2, SIDE[s % 2]));
       require(rsw_ohm[s] > 0.0, $sformatf("rsw_p%0d_%s_ohm must be positive", s / 2, SIDE[s % 2]));
     end
-    for (int k = 0; k < 4; k++)
-      require(nbb[k] >= 0.0, $sformatf("nbb_k%0d must not be negative", k));
+    // A correlation beyond one would make some termination's noise negative.
+    // The margin covers the rounding of a correlation of exactly one.
+    for (int k = 0; k < 4; k++) begin
+      require(nbb_v[k] >= 0.0 && nbb_i[k] >= 0.0,
+              $sformatf("nbb_v_k%0d and nbb_i_k%0d must not be negative", k, k));
+      require(nbb_vi[k] * nbb_vi[k] <= nbb_v[k] * nbb_i[k] * (1.0 + 1e-9),
+              $sformatf("nbb_vi_k%0d exceeds the correlation of one", k));
+    end
     require(ngm_i >= 0.0 && ngm_q >= 0.0, "ngm_i and ngm_q must not be negative");
     require(ip3_d_v >= 0.0, "ip3_d_v must not be negative");
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from wakefront import FS_HZ, blocks, model_bench
+from wakefront import FS_HZ, balun, blocks, model_bench
 from wakefront.waveform import WaveformError
 
 PERIOD = 1 / FS_HZ
@@ -122,3 +122,82 @@ def test_limits_without_estimated_rows_fail(tmp_path):
     limits.write_text('[[spec]]\nname = "power"\nfigure = "frontend.power_mw"\nmax = 8\n')
     with pytest.raises(WaveformError, match="no row"):
         model_bench.rows_held(FIGURES, "tt_027C_1v80", limits)
+
+
+# ---------------------------------------------------------------- node terminations and BBLNA noise
+def uniform_switches(x=0.085, rsw=24.0):
+    return {(phase, side): {"x": x, "rsw": rsw, "tau": 0.0}
+            for phase in range(8) for side in ("plus", "minus")}
+
+
+def test_terminations_follow_the_switches():
+    switches = uniform_switches()
+    switches[(4, "minus")]["rsw"] = 1e12
+    _, source = balun.side_source(3 * FS_HZ + blocks.OFFSET_HZ, blocks.SOURCE_OHM)
+    resistances = blocks.mixer_side_ohm(switches)
+    both = (source.real + 24.0) / (2 * 0.085)
+    assert resistances[1] == pytest.approx(both, rel=1e-9)
+    # the RF- switch of phase 4 feeds node 0
+    assert resistances[0] == pytest.approx(2 * both, rel=1e-6)
+    assert resistances[4] == pytest.approx(both, rel=1e-9)
+
+
+def output_density(voltage, current, correlation, gain, admittances, resistances, frequency):
+    """Forward form of bblna_sources: |A|^2 sum |Gs e - i|^2 / |Gs + Y|^2 over both halves."""
+    total = 0.0
+    for resistance, admittance in zip(resistances, admittances):
+        source = blocks.termination_admittance(resistance, frequency)
+        drawn = abs(source) ** 2 * voltage + current - 2 * source.real * correlation
+        total += abs(gain) ** 2 * drawn / abs(source + admittance) ** 2
+    return total
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_bblna_noise_split_of_known_sources(sign):
+    frequency = blocks.OFFSET_HZ
+    voltage, current = 1.4e-17, 3.5e-24
+    correlation = sign * 0.3 * math.sqrt(voltage * current)
+    gain, admittances = -6.8 + 0.6j, (1.9e-3 + 2.4e-4j, 1.92e-3 + 2.5e-4j)
+    terminations = {"mixer": (580.0, 590.0), "short": (blocks.SHORT_OHM,) * 2,
+                    "open": (blocks.OPEN_OHM,) * 2}
+    densities = {kind: output_density(voltage, current, correlation, gain, admittances, pair, frequency)
+                 for kind, pair in terminations.items()}
+    found = blocks.bblna_sources(densities, gain, admittances, terminations, frequency)
+    assert found == pytest.approx((voltage, current, correlation), rel=1e-6)
+
+
+def test_unphysical_bblna_noise_fails():
+    frequency = blocks.OFFSET_HZ
+    gain, admittances = -6.8, (1.9e-3, 1.9e-3)
+    terminations = {"mixer": (580.0, 580.0), "short": (blocks.SHORT_OHM,) * 2,
+                    "open": (blocks.OPEN_OHM,) * 2}
+    densities = {kind: output_density(1.4e-17, 3.5e-24, 0.0, gain, admittances, pair, frequency)
+                 for kind, pair in terminations.items()}
+    # noise at the mixer's termination above what both sources together can give
+    garbled = dict(densities, mixer=4 * densities["mixer"])
+    with pytest.raises(WaveformError, match="correlation"):
+        blocks.bblna_sources(garbled, gain, admittances, terminations, frequency)
+    garbled = dict(densities, open=-densities["open"])
+    with pytest.raises(WaveformError, match="noise fit"):
+        blocks.bblna_sources(garbled, gain, admittances, terminations, frequency)
+
+
+def test_model_values_need_the_noise_runs():
+    result = {"admittance": [2e-3] * 8, "transfer_i": [1.0] * 4, "transfer_q": [1.0] * 4,
+              "bblna_noise": None}
+    with pytest.raises(WaveformError, match="no .noise"):
+        blocks.model_values(27.0, result, uniform_switches(), 0.3e-12)
+    values = blocks.model_values(27.0, result, uniform_switches(), 0.3e-12, noise=False)
+    assert values["nbb_v_k2"] == 0.0 and values["ngm_i"] == 0.0
+
+
+def test_noise_codes_must_be_in_the_deck(tmp_path):
+    with pytest.raises(WaveformError, match="outside the deck"):
+        blocks.run_baseband(tmp_path, "header.spice", "netlist.spice", 1.8, [580.0] * 8, [4], [7])
+
+
+def test_switch_deck_holds_every_level_at_the_bias_vcm():
+    text, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", 1.8)
+    assert "Xbias pbias gbias nbias vcm vdd 0 bias" in text
+    assert text.index("Xcore") < text.index("Xbias")
+    assert all(f"Vbb{node} bb{node} held 0" in text for node in range(8))

@@ -49,7 +49,9 @@ def ideal_values(x0=X0, rsw=RSW, rb=RB, gain=GAIN):
         values[f"h_k{path}_i_im"] = 0.0
         values[f"h_k{path}_q_re"] = gain * WEIGHTS_Q[path]
         values[f"h_k{path}_q_im"] = 0.0
-        values[f"nbb_k{path}"] = 0.0
+        values[f"nbb_v_k{path}"] = 0.0
+        values[f"nbb_i_k{path}"] = 0.0
+        values[f"nbb_vi_k{path}"] = 0.0
     values.update(ngm_i=0.0, ngm_q=0.0, ip3_d_v=0.0)
     return values
 
@@ -183,18 +185,78 @@ def test_noise_figure_of_ideal_paths(run):
     assert 10 ** (figures["nf_db"] / 10) == pytest.approx(folded_factor(), rel=1e-5)
 
 
+def node_conductance(x0=X0, rsw=RSW, sides=2):
+    """Conductance that the mixer puts on a node in the small-L, small-C limit."""
+    return sides * x0 / (100 + rsw)
+
+
+def bblna_density(voltage, current, correlation, conductance, rb=RB):
+    """Density at the BBLNA input u of one node: |g e - i|^2 / |g + 1/RB|^2."""
+    drawn = conductance ** 2 * voltage + current - 2 * conductance * correlation
+    return drawn / (conductance + 1 / rb) ** 2
+
+
+def logged_noise(folder, output):
+    """Contributions printed by the testbench for output I or Q."""
+    for line in (folder / "model.log").read_text().splitlines():
+        if line.startswith(f"# noise at {output} "):
+            words = line.split(":", 1)[1].split()
+            return {name: float(value) for name, value in zip(words[::2], words[1::2])}
+    raise AssertionError(f"no noise line for {output}")
+
+
 def test_noise_figure_with_baseband_noise(run):
-    # the gm noise is larger at I, so I sets the figure
-    bblna, gm = 2e-18, 4e-16
+    # The gm noise is larger at I, so I sets the figure. The BBLNA input noise
+    # is now a voltage per node, which the mixer divides as it does the signal.
+    voltage, gm = 1e-18, 4e-16
     values = ideal_values()
-    values.update({f"nbb_k{path}": bblna for path in range(4)})
+    values.update({f"nbb_v_k{path}": voltage for path in range(4)})
     values.update(ngm_i=gm, ngm_q=gm / 4)
     figures = run(values)
     thermal = KB * TEMP_K * R0
     expected = (folded_factor()
-                + bblna / (16 * beta() ** 2 * sinc(3) ** 2 * 4 * thermal)
+                + voltage / (32 * sinc(3) ** 2 * thermal)
                 + gm / (128 * GAIN ** 2 * beta() ** 2 * sinc(3) ** 2 * thermal))
     assert 10 ** (figures["nf_db"] / 10) == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_bblna_current_and_correlation(run, tmp_path, sign):
+    # Each term is of the size of the others, so a swapped sign or a factor
+    # of two in any of them moves the figure by more than 20 %.
+    voltage, current = 2e-18, 4e-24
+    correlation = sign * 0.5 * math.sqrt(voltage * current)
+    values = ideal_values()
+    for path in range(4):
+        values.update({f"nbb_v_k{path}": voltage, f"nbb_i_k{path}": current,
+                       f"nbb_vi_k{path}": correlation})
+    figures = run(values)
+    conductance = node_conductance()
+    density = bblna_density(voltage, current, correlation, conductance)
+    weights = sum(weight ** 2 for weight in WEIGHTS_I)
+    assert logged_noise(tmp_path, "I")["bblna"] == pytest.approx(2 * GAIN ** 2 * weights * density,
+                                                                 rel=1e-5)
+    drawn = conductance ** 2 * voltage + current - 2 * conductance * correlation
+    expected = folded_factor() + drawn / (32 * conductance ** 2 * sinc(3) ** 2 * KB * TEMP_K * R0)
+    assert 10 ** (figures["nf_db"] / 10) == pytest.approx(expected, rel=1e-5)
+
+
+def test_open_switch_leaves_its_node_with_one_side(run, tmp_path):
+    # the RF- switch of phase 4 feeds node 0, which weighs 1 at I and 0 at Q
+    voltage, current = 2e-18, 4e-24
+    correlation = 0.5 * math.sqrt(voltage * current)
+    values = ideal_values()
+    for path in range(4):
+        values.update({f"nbb_v_k{path}": voltage, f"nbb_i_k{path}": current,
+                       f"nbb_vi_k{path}": correlation})
+    values["rsw_p4_minus_ohm"] = 1e15
+    run(values)
+    both = bblna_density(voltage, current, correlation, node_conductance())
+    alone = bblna_density(voltage, current, correlation, node_conductance(sides=1))
+    at_i = GAIN ** 2 * (alone + both + sum(weight ** 2 for weight in WEIGHTS_I[1:]) * 2 * both)
+    at_q = GAIN ** 2 * sum(weight ** 2 for weight in WEIGHTS_Q) * 2 * both
+    assert logged_noise(tmp_path, "I")["bblna"] == pytest.approx(at_i, rel=1e-5)
+    assert logged_noise(tmp_path, "Q")["bblna"] == pytest.approx(at_q, rel=1e-5)
 
 
 # ---------------------------------------------------------------- linearity
@@ -209,6 +271,16 @@ def test_iip3_from_the_d0_amplitude(run):
 
 
 # ---------------------------------------------------------------- balun
+def test_side_source_matches_the_balun_module(run):
+    values = ideal_values()
+    values.update(balun_lp_h=balun.PRIMARY_H, balun_lh_h=balun.SECONDARY_HALF_H, balun_k=balun.COUPLING,
+                  balun_q=balun.COIL_Q, balun_qf_hz=balun.Q_FREQUENCY_HZ)
+    figures = run(values)
+    emf, source = balun.side_source(3 * FS_HZ + OFFSET_HZ, R0)
+    assert complex(figures["emf_side_re"], figures["emf_side_im"]) == pytest.approx(emf, rel=1e-8)
+    assert complex(figures["zth_side_re"], figures["zth_side_im"]) == pytest.approx(source, rel=1e-8)
+
+
 def test_port_matches_the_balun_module(run, monkeypatch):
     # the model puts the winding capacitance on the RF nodes, inside its side load
     monkeypatch.setattr(balun, "WINDING_F", 0.0)
@@ -244,6 +316,28 @@ def test_short_parameter_file_fails(tmp_path, cases):
         model.run_file(cases / "model_short.txt", tmp_path)
 
 
+@pytest.mark.parametrize("key, value, reason", [
+    ("nbb_i_k2", -1e-24, "must not be negative"),
+    ("nbb_vi_k1", 3e-21, "exceeds the correlation of one"),
+])
+def test_unphysical_bblna_noise_fails(run, key, value, reason):
+    values = ideal_values()
+    values.update({f"nbb_v_k{path}": 2e-18 for path in range(4)})
+    values.update({f"nbb_i_k{path}": 4e-24 for path in range(4)})
+    values[key] = value
+    with pytest.raises(ModelError, match=reason):
+        run(values)
+
+
+def test_bblna_key_out_of_order_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, ideal_values())
+    text = path.read_text().replace("nbb_v_k1", "nbb_x_k1")
+    path.write_text(text)
+    with pytest.raises(ModelError, match="nbb_x_k1 where nbb_v_k1 is due"):
+        model.run_file(path, tmp_path)
+
+
 def test_overlapping_windows_fail(run):
     values = ideal_values(x0=0.13)
     with pytest.raises(ModelError, match="overlap"):
@@ -277,7 +371,7 @@ def test_parameter_file_follows_keys(tmp_path):
     model.write_parameters(path, ideal_values())
     lines = path.read_text().splitlines()
     assert [line.split()[0] for line in lines] == list(model.KEYS)
-    assert len(model.KEYS) == 98
+    assert len(model.KEYS) == 106
 
 
 def test_stray_output_fails():

@@ -49,6 +49,23 @@ def spice_lines():
     ]
 
 
+def side_source(frequency, source_ohm):
+    """EMF per volt of antenna EMF and source impedance of each RF side.
+
+    This is the two-port of the real-number model, without the winding
+    capacitance, pads or centre-tap capacitor, which the model places on the
+    switched RF nodes or leaves out.
+    """
+    omega = 2 * math.pi * frequency
+    mutual = 2 * COUPLING * math.sqrt(PRIMARY_H * SECONDARY_HALF_H)
+    primary = coil_resistance(PRIMARY_H) + 1j * omega * PRIMARY_H
+    secondary = 2 * coil_resistance(SECONDARY_HALF_H) + 2j * omega * SECONDARY_HALF_H * (1 + COUPLING)
+    loop = source_ohm + primary
+    emf = 1j * omega * mutual / loop
+    impedance = secondary + (omega * mutual) ** 2 / loop
+    return emf / 2, impedance / 2
+
+
 def port_impedance(side_impedance, frequency):
     """Impedance at the antenna port with each of RFP and RFN loaded to ground."""
     omega = 2 * math.pi * frequency

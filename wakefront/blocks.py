@@ -6,12 +6,15 @@
 Three decks run in one corner and sample, each a separate ngspice process
 that includes signoff's header and netlist:
 
-* baseband: the four BBLNAs, six gm-cells, I/Q load and bias of the top,
-  each baseband node driven through the mixer's source resistance, with the
-  node admittance, path transfer and .noise of each trim code asked for;
 * switches: the extracted mixer core clocked by driven CK, CKB and enable
-  windows, with the RF side and every baseband node held by sources, so the
-  current of each node source gives each switch's conductance in time;
+  windows, with the RF side and every baseband node held at the bias
+  block's VCM, so the current of each node source gives each switch's
+  conductance in time;
+* baseband: the four BBLNAs, six gm-cells, I/Q load and bias of the top,
+  each baseband node driven through the source resistance that the
+  measured switches and the balun give it, with the node admittance and
+  path transfer of each trim code asked for, and the .noise that splits
+  each BBLNA's input noise into voltage, current and correlation;
 * two_tone: the baseband chain driven in the 3fs pattern by two tones, for
   the third-order intercept of the BBLNA and gm-cell chain.
 
@@ -43,8 +46,17 @@ SOLVER_FAULTS = RUN_FAULTS + (r"(?i)no convergence", r"(?i)singular matrix")
 OFFSET_HZ       = FS_HZ / 64      # baseband offset of the wanted tone
 PERIOD_S        = 1 / FS_HZ
 CODES           = range(8)
-MIXER_SIDE_OHM  = 570.0           # R's/(2x) of the mixer seen from a node, x = 0.11
+SOURCE_OHM      = 50.0            # antenna
 COUPLING_F      = 1e-6
+# noiseless node terminations of the .noise runs beside the mixer's own
+SHORT_OHM       = 1.0
+# A larger open resistance leaves the coupling node all but floating and
+# stalls the operating point.
+OPEN_OHM        = 1e6
+TERMINATIONS    = ("mixer", "short", "open")
+# The fit of each BBLNA's input noise may give a correlation a little above
+# one from rounding alone, when one device's noise sets both sources.
+CORRELATION_TOLERANCE = 1e-3
 OUTPUT_LOAD_F   = 0.5e-12
 # A BBLNA node this far off VCM voids the code, because a latched loop sits
 # near a rail. Mismatch alone moved one output pair 160 mV below VCM at
@@ -224,21 +236,55 @@ def alter_code(code, vdd):
     return [f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0}" for bit in range(3)]
 
 
-def mixer_side_lines(netlist, sources):
+def mixer_side_ohm(switches, source_ohm=SOURCE_OHM, frequency=3 * FS_HZ + OFFSET_HZ):
+    """Source resistance of each baseband node: its two switches to the balun.
+
+    Node m is joined to RF+ by the switch of phase m and to RF- by that of
+    phase m + 4, each for its window x, through its on-resistance and the
+    real part of the side's Thevenin source at 3fs, so the node sees the
+    conductance x/(R + rsw) of each. This is the thesis' limit of small
+    source inductance and RF node capacitance. The model's own switched
+    solve replaces it in the estimate, and the decks use it as the working
+    termination.
+    """
+    _, source = balun.side_source(frequency, source_ohm)
+    resistances = []
+    for node in range(8):
+        conductance = 0.0
+        for phase, side in ((node, "plus"), ((node + 4) % 8, "minus")):
+            item = switches[(phase, side)]
+            conductance += item["x"] / (source.real + item["rsw"])
+        resistances.append(1 / conductance)
+    return resistances
+
+
+def termination_admittance(resistance, frequency):
+    """Admittance of a node's termination with its coupling capacitor."""
+    return 1 / (resistance + 1 / (2j * math.pi * frequency * COUPLING_F))
+
+
+def mixer_side_lines(netlist, sources, termination):
     """Each node: AC-coupled drive through the mixer's source resistance.
 
-    ``sources[node]`` holds the lines that drive net drv<node>. The resistor
-    is noiseless, because the model adds the source and switch noise of the
+    ``sources[node]`` holds the lines that drive net drv<node>, and
+    ``termination[node]`` is that node's resistance. The resistor is
+    noiseless, because the model adds the source and switch noise of the
     mixer itself.
     """
+    if len(termination) != 8 or not all(value > 0 for value in termination):
+        raise WaveformError(f"node terminations must be eight positive resistances: {termination}")
     lines = []
     for node in range(8):
         lines += sources[node] + [
             f"Ccpl{node} drv{node} cpl{node} {COUPLING_F:g}",
-            f"Rmix{node} cpl{node} mix{node} {MIXER_SIDE_OHM:g} noisy=0",
+            f"Rmix{node} cpl{node} mix{node} {termination[node]:.6g} noisy=0",
             f"Vnode{node} mix{node} bb{node} 0",
         ]
     return lines + hold_capacitors(netlist)
+
+
+def alter_terminations(resistances):
+    return [f"alter rmix{node} = {resistance:.6g}" for node, resistance in enumerate(resistances)]
 
 
 # ---------------------------------------------------------------- baseband deck
@@ -272,15 +318,19 @@ def nodesets():
     return [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
 
 
-def baseband_deck(header, netlist, vdd, codes, offset_hz=OFFSET_HZ):
+def baseband_deck(header, netlist, vdd, codes, termination, noise_codes=(), offset_hz=OFFSET_HZ):
     lines = header_lines("model bench: baseband chain, every trim code", header, netlist)
     lines += baseband_subckt()
     sources = [[f"Vdrv{node} drv{node} 0 dc 0 ac 0"] for node in range(8)]
-    lines += [f"VDD vdd 0 {vdd}"] + trim_lines(codes[0], vdd) + mixer_side_lines(netlist, sources)
+    lines += [f"VDD vdd 0 {vdd}"] + trim_lines(codes[0], vdd)
+    lines += mixer_side_lines(netlist, sources, termination)
     nodes = " ".join(f"bb{node}" for node in range(8))
     lines += [f"Xbase {nodes} ip in qp qn trim0 trim1 trim2 vdd 0 baseband"]
     lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
-    lines += nodesets() + [".options gminsteps=10 srcsteps=0", ".control", "optran 0 1 0 0 1u 0"]
+    # Every analysis finds its own operating point, so the direct iteration from
+    # the nodesets is tried first and gmin stepping is left for the points
+    # where it fails.
+    lines += nodesets() + [".options gminsteps=10 srcsteps=0", ".control", "optran 1 1 0 0 1u 0"]
 
     names = []
     frequency = f"{offset_hz:.9g}"
@@ -321,15 +371,27 @@ def baseband_deck(header, netlist, vdd, codes, offset_hz=OFFSET_HZ):
             lines += [f"alter @vdrv{plus}[acmag] = 0", f"alter @vdrv{minus}[acmag] = 0",
                       f"alter @vdrv{minus}[acphase] = 0"]
 
-        # output noise densities
+        if code not in noise_codes:
+            continue
+
+        # output noise densities at the mixer's termination, then with every node shorted and open
         outputs = [("ni", "v(ip, in)"), ("nq", "v(qp, qn)")]
-        outputs += [(f"nd{path}", f"v(xbase.d{path}p, xbase.d{path}n)") for path in range(4)]
-        for key, output in outputs:
-            name = f"{tag}_{key}"
-            lines.append(f"noise {output} vdrv0 lin 1 {frequency} {frequency}")
-            lines.append(f"let {name} = onoise_spectrum^2")
-            lines.append(f"echo \"{name} = $&{name}\"")
-            names.append(name)
+        for kind in TERMINATIONS:
+            if kind == "short":
+                lines += alter_terminations([SHORT_OHM] * 8)
+            elif kind == "open":
+                lines += alter_terminations([OPEN_OHM] * 8)
+            outputs += [(f"nd{path}_{kind}", f"v(xbase.d{path}p, xbase.d{path}n)") for path in range(4)]
+            for key, output in outputs:
+                name = f"{tag}_{key}"
+                # A failed run would leave the last spectrum in place to be read.
+                lines.append("destroy all")
+                lines.append(f"noise {output} vdrv0 lin 1 {frequency} {frequency}")
+                lines.append(f"let {name} = onoise_spectrum^2")
+                lines.append(f"echo \"{name} = $&{name}\"")
+                names.append(name)
+            outputs = []
+        lines += alter_terminations(termination)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -338,8 +400,44 @@ def complex_of(values, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
-def baseband_results(values, codes):
-    """Per code: node admittances, path transfers and noise densities."""
+def termination_resistances(termination, kind):
+    return {"mixer": list(termination), "short": [SHORT_OHM] * 8, "open": [OPEN_OHM] * 8}[kind]
+
+
+def bblna_sources(densities, gain, admittances, terminations, frequency):
+    """Input noise of one BBLNA, per node, from its output noise at three terminations.
+
+    Each half sees its termination Gs and holds a noise voltage e in series
+    with its input and a current i drawn from its node, so that the half's
+    share of the output density is |A|^2 |Gs e - i|^2 / |Gs + Y|^2. Both
+    halves are taken alike. ``densities`` and ``terminations`` are keyed by
+    the kinds of TERMINATIONS, each termination a pair of resistances.
+    Returns the voltage and current densities of one node and the real part
+    of their correlation <e i*>; its imaginary part is not measured.
+    """
+    scale = 1 / min(terminations["mixer"])
+    matrix, right = [], []
+    for kind in TERMINATIONS:
+        row = np.zeros(3)
+        for resistance, admittance in zip(terminations[kind], admittances):
+            source = termination_admittance(resistance, frequency)
+            weight = abs(gain) ** 2 / abs(source + admittance) ** 2
+            row += weight * np.array([abs(source / scale) ** 2, -2 * source.real / scale, 1.0])
+        matrix.append(row)
+        right.append(densities[kind])
+    solution = np.linalg.solve(np.array(matrix), np.array(right))
+    voltage, correlation, current = solution[0] / scale ** 2, solution[1] / scale, solution[2]
+    if not (voltage > 0 and current > 0):
+        raise WaveformError(f"BBLNA noise fit gives {voltage:.3e} V^2/Hz and {current:.3e} A^2/Hz")
+    coefficient = correlation / math.sqrt(voltage * current)
+    if abs(coefficient) > 1 + CORRELATION_TOLERANCE:
+        raise WaveformError(f"BBLNA noise fit gives a correlation of {coefficient:.4f}")
+    correlation = max(-1.0, min(1.0, coefficient)) * math.sqrt(voltage * current)
+    return voltage, current, correlation
+
+
+def baseband_results(values, codes, termination, noise_codes=(), offset_hz=OFFSET_HZ):
+    """Per code: node admittances, path transfers and, where run, noise densities."""
     results = {}
     for code in codes:
         tag = f"c{code}"
@@ -366,28 +464,45 @@ def baseband_results(values, codes):
             transfer_i.append(complex_of(values, f"{prefix}_i") / differential)
             transfer_q.append(complex_of(values, f"{prefix}_q") / differential)
             gain.append(complex_of(values, f"{prefix}_d") / differential)
-        noise_i, noise_q = values[f"{tag}_ni"], values[f"{tag}_nq"]
-        bblna_noise = [values[f"{tag}_nd{path}"] / abs(gain[path]) ** 2 for path in range(4)]
-        carried_i = sum(values[f"{tag}_nd{path}"] * abs(transfer_i[path] / gain[path]) ** 2 for path in range(4))
-        carried_q = sum(values[f"{tag}_nd{path}"] * abs(transfer_q[path] / gain[path]) ** 2 for path in range(4))
         offset = max(abs(values[f"{tag}_cm{path}{end}"] - vcm) for path in range(4) for end in "pnij")
         results[code] = {
             "vcm": vcm, "idd": values[f"{tag}_idd"], "offset": offset, "admittance": admittance,
-            "transfer_i": transfer_i, "transfer_q": transfer_q, "gain": gain,
-            "bblna_noise": bblna_noise,
+            "transfer_i": transfer_i, "transfer_q": transfer_q, "gain": gain, "bblna_noise": None,
+        }
+        if code not in noise_codes:
+            continue
+
+        # each BBLNA's input noise, and the gm-cells' as the rest at I and Q
+        sources = []
+        for path in range(4):
+            densities = {kind: values[f"{tag}_nd{path}_{kind}"] for kind in TERMINATIONS}
+            terminations = {kind: [termination_resistances(termination, kind)[node]
+                                   for node in (path, path + 4)] for kind in TERMINATIONS}
+            sources.append(bblna_sources(densities, gain[path], (admittance[path], admittance[path + 4]),
+                                         terminations, offset_hz))
+        noise_i, noise_q = values[f"{tag}_ni"], values[f"{tag}_nq"]
+        carried_i = sum(values[f"{tag}_nd{path}_mixer"] * abs(transfer_i[path] / gain[path]) ** 2
+                        for path in range(4))
+        carried_q = sum(values[f"{tag}_nd{path}_mixer"] * abs(transfer_q[path] / gain[path]) ** 2
+                        for path in range(4))
+        results[code].update({
+            "bblna_noise": sources,
             # what the BBLNA outputs carry is taken out, leaving gm-cells, load and bias
             "gm_noise_i": max(noise_i - carried_i, 0.0), "gm_noise_q": max(noise_q - carried_q, 0.0),
             "noise_i": noise_i, "noise_q": noise_q,
-        }
+        })
     return results
 
 
-def run_baseband(folder, header, netlist, vdd, codes=tuple(CODES), name="baseband",
-                 offset_hz=OFFSET_HZ):
+def run_baseband(folder, header, netlist, vdd, termination, codes=tuple(CODES), noise_codes=(),
+                 name="baseband", offset_hz=OFFSET_HZ):
     codes = list(codes)
-    text, names = baseband_deck(header, netlist, vdd, codes, offset_hz)
+    unknown = [code for code in noise_codes if code not in codes]
+    if unknown:
+        raise WaveformError(f"noise asked at codes {unknown} outside the deck's {codes}")
+    text, names = baseband_deck(header, netlist, vdd, codes, termination, noise_codes, offset_hz)
     log = run_deck(name, text, folder)
-    return baseband_results(echoed(log, names), codes)
+    return baseband_results(echoed(log, names), codes, termination, noise_codes, offset_hz)
 
 
 def same_draws(first, second, tolerance=1e-9):
@@ -399,7 +514,7 @@ def same_draws(first, second, tolerance=1e-9):
 
 
 # ---------------------------------------------------------------- switch deck
-def switch_deck(header, netlist, vdd, vcm):
+def switch_deck(header, netlist, vdd):
     clock_period = PERIOD_S / 4
     half = clock_period / 2 - CLOCK_EDGE_S
     start = 400e-12
@@ -419,11 +534,20 @@ def switch_deck(header, netlist, vdd, vcm):
         lines += [f"Vw{phase} w{phase}_src 0 pulse(0 {vdd} {opens:.6g} {WINDOW_EDGE_S:g} {WINDOW_EDGE_S:g} "
                   f"{window_width:.6g} {PERIOD_S:.6g})",
                   f"Rw{phase} w{phase}_src w{phase} {WINDOW_OHM:g}"]
-    lines += [f"Vrfp rfp 0 dc {vcm + PROBE_V:.6g} ac 0", f"Vrfn rfn 0 dc {vcm - PROBE_V:.6g} ac 0"]
-    lines += [f"Vbb{node} bb{node} 0 {vcm:.6g}" for node in range(8)]
+    # Every level follows the bias block's VCM, which the baseband deck will
+    # settle only after this deck has given it the node terminations.
+    lines += ["Ecm held 0 vcm 0 1",
+              f"Vrfp rfp held dc {PROBE_V:g} ac 0", f"Vrfn rfn held dc {-PROBE_V:g} ac 0"]
+    lines += [f"Vbb{node} bb{node} held 0" for node in range(8)]
     windows = " ".join(f"w{phase}" for phase in range(8))
     nodes = " ".join(f"bb{node}" for node in range(8))
     lines.append(f"Xcore ck ckb {windows} rfp rfn {nodes} vdd 0 mixer_core")
+    # after the core, so that the core's switches keep their mismatch draws
+    lines.append("Xbias pbias gbias nbias vcm vdd 0 bias")
+    guesses = {"xbias.pgate": "{vdd-1.2}", "xbias.ngate": "0.72", "xbias.xstart": "0.03",
+               "xbias.vref": "0.71", "pbias": "{vdd-1.2}", "gbias": "0.15", "nbias": "0.76",
+               "vcm": "0.35"}
+    lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in guesses.items()))
     measured = start + SWITCH_SETTLE_S
     stop = measured + PERIOD_S
     saved = [f"i(vbb{node})" for node in range(8)]
@@ -433,11 +557,13 @@ def switch_deck(header, netlist, vdd, vcm):
     frequency = f"{3 * FS_HZ + OFFSET_HZ:.9g}"
     lines += [
         ".options reltol=1e-3",
-        ".save " + " ".join(saved) + " i(vrfp) i(vrfn)",
+        ".save " + " ".join(saved) + " i(vrfp) i(vrfn) v(vcm)",
         ".control",
         "set wr_singlescale",
         # every gate is low at t = 0, so the RF sides see only the off switches and wiring
         "op",
+        "let vcm_v = v(vcm)",
+        "echo \"vcm_v = $&vcm_v\"",
         "alter @vrfp[acmag] = 1",
         f"ac lin 1 {frequency} {frequency}",
         f"let rf_plus_f = abs(imag(i(vrfp))) / (2 * pi * {frequency})",
@@ -450,8 +576,8 @@ def switch_deck(header, netlist, vdd, vcm):
         "alter @vrfn[acmag] = 0",
         analysis,
         "wrdata switches_a.dat " + " ".join(saved),
-        f"alter vrfp = {vcm - PROBE_V:.6g}",
-        f"alter vrfn = {vcm + PROBE_V:.6g}",
+        f"alter vrfp = {-PROBE_V:g}",
+        f"alter vrfn = {PROBE_V:g}",
         analysis,
         "wrdata switches_b.dat " + " ".join(saved),
         "quit",
@@ -507,10 +633,11 @@ def switch_windows(time, currents, start, stop):
     return switches
 
 
-def run_switches(folder, header, netlist, vdd, vcm):
-    text, saved, start, stop = switch_deck(header, netlist, vdd, vcm)
+def run_switches(folder, header, netlist, vdd):
+    """Each switch's window, skew and on-resistance, the RF node capacitance and VCM."""
+    text, saved, start, stop = switch_deck(header, netlist, vdd)
     log = run_deck("switches", text, folder)
-    capacitance = echoed(log, ["rf_plus_f", "rf_minus_f"])
+    capacitance = echoed(log, ["rf_plus_f", "rf_minus_f", "vcm_v"])
     names = [name.lower() for name in saved]
     first = read_wrdata(Path(folder) / "switches_a.dat", names)
     second = read_wrdata(Path(folder) / "switches_b.dat", names)
@@ -518,11 +645,11 @@ def run_switches(folder, header, netlist, vdd, vcm):
     currents = [(first[name] - np.interp(grid, second["time"], second[name])) / (2 * PROBE_V)
                 for name in names]
     windows = switch_windows(grid, currents, start, stop)
-    return windows, (capacitance["rf_plus_f"] + capacitance["rf_minus_f"]) / 2
+    return windows, (capacitance["rf_plus_f"] + capacitance["rf_minus_f"]) / 2, capacitance["vcm_v"]
 
 
 # ---------------------------------------------------------------- two-tone deck
-def two_tone_deck(header, netlist, vdd, code, level=TONE_D0_V):
+def two_tone_deck(header, netlist, vdd, code, termination, level=TONE_D0_V):
     lines = header_lines("model bench: two tones through the baseband chain", header, netlist)
     lines += baseband_subckt()
     lines += [f"VDD vdd 0 {vdd}"] + trim_lines(code, vdd)
@@ -535,7 +662,7 @@ def two_tone_deck(header, netlist, vdd, code, level=TONE_D0_V):
         amplitude = sign * level / 2 * math.cos(3 * path * math.pi / 4)
         sources.append([f"Vtone{node}a drv{node} mid{node} sin(0 {amplitude:.6g} {tone_a:.9g})",
                         f"Vtone{node}b mid{node} 0 sin(0 {amplitude:.6g} {tone_b:.9g})"])
-    lines += mixer_side_lines(netlist, sources)
+    lines += mixer_side_lines(netlist, sources, termination)
     nodes = " ".join(f"bb{node}" for node in range(8))
     lines += [f"Xbase {nodes} ip in qp qn trim0 trim1 trim2 vdd 0 baseband"]
     lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
@@ -572,8 +699,8 @@ def intercept(time, output, drive, start, stop):
     return level * math.sqrt(fundamental / third)
 
 
-def run_two_tone(folder, header, netlist, vdd, code, level=TONE_D0_V):
-    text, saved, start, stop = two_tone_deck(header, netlist, vdd, code, level)
+def run_two_tone(folder, header, netlist, vdd, code, termination, level=TONE_D0_V):
+    text, saved, start, stop = two_tone_deck(header, netlist, vdd, code, termination, level)
     run_deck("two_tone", text, folder)
     data = read_wrdata(Path(folder) / "two_tone.dat", [name.lower() for name in saved])
     return intercept(data["time"], data["v(ip)"] - data["v(in)"], data["v(bb0)"] - data["v(bb4)"],
@@ -581,10 +708,18 @@ def run_two_tone(folder, header, netlist, vdd, code, level=TONE_D0_V):
 
 
 # ---------------------------------------------------------------- model parameters
-def model_values(temp_c, code_result, switches, rf_node_f, ip3_d_v=0.0, offset_hz=OFFSET_HZ):
-    """The model's parameters from one corner's block results."""
+def model_values(temp_c, code_result, switches, rf_node_f, ip3_d_v=0.0, offset_hz=OFFSET_HZ,
+                 noise=True):
+    """The model's parameters from one corner's block results.
+
+    A deck run without .noise serves the reflection and gains only, and must
+    be asked for with ``noise=False``; its noise figure is then that of the
+    source and switches alone.
+    """
+    if noise and code_result["bblna_noise"] is None:
+        raise WaveformError("the baseband deck ran no .noise at this code")
     values = {
-        "fs_hz": FS_HZ, "offset_hz": offset_hz, "temp_k": temp_c + 273.15, "source_ohm": 50.0,
+        "fs_hz": FS_HZ, "offset_hz": offset_hz, "temp_k": temp_c + 273.15, "source_ohm": SOURCE_OHM,
         "balun_lp_h": balun.PRIMARY_H, "balun_lh_h": balun.SECONDARY_HALF_H,
         "balun_k": balun.COUPLING, "balun_q": balun.COIL_Q, "balun_qf_hz": balun.Q_FREQUENCY_HZ,
         # the RF pads load each switched node beside the core's own capacitance
@@ -604,6 +739,13 @@ def model_values(temp_c, code_result, switches, rf_node_f, ip3_d_v=0.0, offset_h
         values[f"h_k{path}_i_im"] = code_result["transfer_i"][path].imag
         values[f"h_k{path}_q_re"] = code_result["transfer_q"][path].real
         values[f"h_k{path}_q_im"] = code_result["transfer_q"][path].imag
-        values[f"nbb_k{path}"] = code_result["bblna_noise"][path]
-    values.update(ngm_i=code_result["gm_noise_i"], ngm_q=code_result["gm_noise_q"], ip3_d_v=ip3_d_v)
+        voltage, current, correlation = code_result["bblna_noise"][path] if noise else (0.0, 0.0, 0.0)
+        values[f"nbb_v_k{path}"] = voltage
+        values[f"nbb_i_k{path}"] = current
+        values[f"nbb_vi_k{path}"] = correlation
+    if noise:
+        values.update(ngm_i=code_result["gm_noise_i"], ngm_q=code_result["gm_noise_q"])
+    else:
+        values.update(ngm_i=0.0, ngm_q=0.0)
+    values["ip3_d_v"] = ip3_d_v
     return values

@@ -231,7 +231,7 @@ def main():
         # the model at this corner and code, from its own block benches; a
         # failure stops the transient runs rather than leave them running
         try:
-            _, estimate, _, _, _ = model_bench.estimate(base / "model", header, netlist, vdd, temp_c,
+            _, estimate, *_ = model_bench.estimate(base / "model", header, netlist, vdd, temp_c,
                                                         code=code)
         except BaseException:
             for _, process, _, _ in started:

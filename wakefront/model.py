@@ -46,7 +46,8 @@ def _keys():
         keys += [f"y_n{node}_re", f"y_n{node}_im"]
     for path in range(4):
         keys += [f"h_k{path}_i_re", f"h_k{path}_i_im", f"h_k{path}_q_re", f"h_k{path}_q_im"]
-    keys += [f"nbb_k{path}" for path in range(4)]
+    for path in range(4):
+        keys += [f"nbb_v_k{path}", f"nbb_i_k{path}", f"nbb_vi_k{path}"]
     keys += ["ngm_i", "ngm_q", "ip3_d_v"]
     return tuple(keys)
 

@@ -4,14 +4,16 @@
 """Command bench of the real-number model.
 
 Run by signoff once for each corner and mismatch sample. The block decks
-simulate the baseband chain at code 4 and the mixer core's switches at the
-tester's 27 C and 1.8 V, with the sample's own draws. The model gives the
+simulate the mixer core's switches and then the baseband chain at code 4
+at the tester's 27 C and 1.8 V, with the sample's own draws, and the
+switches give the baseband nodes their terminations. The model gives the
 reflection there, the product's trim procedure picks the code from it, the
-blocks are simulated at the corner with that code, and the model gives
-every figure there. The nominal run adds the two-tone deck for the in-band
-IIP3.
+blocks are simulated at the corner with that code, .noise included, and
+the model gives every figure there. The nominal run adds the two-tone deck
+for the in-band IIP3.
 """
 
+import math
 import os
 import sys
 import tomllib
@@ -72,22 +74,24 @@ def test_code(folder, header, netlist, vdd, temp_c):
     measured = trim.MEASURED_CODE
     if not trim.at_test(vdd, temp_c):
         header = trim.test_header(header, folder)
-    baseband = blocks.run_baseband(folder / "baseband", header, netlist, trim.TEST_VDD, [measured])
-    switches, rf_node = blocks.run_switches(folder / "switches", header, netlist, trim.TEST_VDD,
-                                            baseband[measured]["vcm"])
-    tester = model.run(blocks.model_values(trim.TEST_TEMP_C, baseband[measured], switches, rf_node),
-                       folder / "model")
+    switches, rf_node, vcm = blocks.run_switches(folder / "switches", header, netlist, trim.TEST_VDD)
+    termination = blocks.mixer_side_ohm(switches)
+    baseband = blocks.run_baseband(folder / "baseband", header, netlist, trim.TEST_VDD, termination,
+                                   [measured])
+    # the reflection needs no .noise
+    tester = model.run(blocks.model_values(trim.TEST_TEMP_C, baseband[measured], switches, rf_node,
+                                           noise=False), folder / "model")
     reflection = complex(tester["reflection_re"], tester["reflection_im"])
     code, predictions = trim.pick_code(reflection, 3 * FS_HZ + blocks.OFFSET_HZ)
-    return code, predictions, (baseband, switches, rf_node)
+    return code, predictions, (baseband, switches, rf_node, vcm, termination)
 
 
 def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
     """Block benches and the model at the corner; the code is the tester's unless given.
 
-    At the test conditions the tester's decks serve the corner, and another
-    code reruns code 4 beside it, which must repeat the first run exactly to
-    show that both drew the same mismatch.
+    At the test conditions the tester's switches serve the corner, and the
+    baseband deck reruns code 4 beside the code with its .noise, which must
+    repeat the first run exactly to show that both drew the same mismatch.
     """
     folder = Path(folder)
     measured = trim.MEASURED_CODE
@@ -95,23 +99,23 @@ def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
     if code is None:
         code, _, tested = test_code(folder, header, netlist, vdd, temp_c)
     if tested is not None and trim.at_test(vdd, temp_c):
-        baseband, switches, rf_node = tested
-        if code != measured:
-            trimmed = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [measured, code],
-                                          name="baseband_trimmed")
-            if not blocks.same_draws(baseband[measured], trimmed[measured]):
-                raise WaveformError("the trimmed baseband deck did not repeat the mismatch of the first")
-            baseband = {**baseband, code: trimmed[code]}
+        first, switches, rf_node, vcm, termination = tested
+        codes = sorted({measured, code})
+        baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, termination, codes,
+                                       [code], name="baseband_trimmed")
+        if not blocks.same_draws(first[measured], baseband[measured]):
+            raise WaveformError("the trimmed baseband deck did not repeat the mismatch of the first")
     else:
-        baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, [code])
-        switches, rf_node = blocks.run_switches(folder / "switches", header, netlist, vdd,
-                                                baseband[code]["vcm"])
+        switches, rf_node, vcm = blocks.run_switches(folder / "switches", header, netlist, vdd)
+        termination = blocks.mixer_side_ohm(switches)
+        baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, termination, [code],
+                                       [code])
     intercept = 0.0
     if two_tone:
-        intercept = blocks.run_two_tone(folder / "two_tone", header, netlist, vdd, code)
+        intercept = blocks.run_two_tone(folder / "two_tone", header, netlist, vdd, code, termination)
     figures = model.run(blocks.model_values(temp_c, baseband[code], switches, rf_node, intercept),
                         folder / "model")
-    return code, figures, baseband, switches, rf_node
+    return code, figures, baseband, switches, rf_node, vcm, termination
 
 
 def main():
@@ -127,8 +131,8 @@ def main():
     # A sample whose loops settle outside their working state is a part that
     # fails, so it counts against the yield and gives no other figure.
     try:
-        code, figures, baseband, switches, rf_node = estimate(folder, header, netlist, vdd, temp_c,
-                                                             two_tone=nominal)
+        code, figures, baseband, switches, rf_node, vcm, termination = estimate(
+            folder, header, netlist, vdd, temp_c, two_tone=nominal)
         held, misses = rows_held(figures, corner)
     except blocks.NotWorking as error:
         print(f"# not in the working state: {error}")
@@ -141,7 +145,13 @@ def main():
     chosen = baseband[code]
     windows = [item["x"] for item in switches.values()]
     print(f"# code {code}; windows x {min(windows):.4f} to {max(windows):.4f}; "
-          f"RF node {rf_node * 1e12:.3f} pF; VCM {chosen['vcm']:.3f} V")
+          f"RF node {rf_node * 1e12:.3f} pF; VCM {chosen['vcm']:.3f} V "
+          f"({vcm:.3f} V in the switch deck)")
+    print(f"# node terminations {min(termination):.1f} to {max(termination):.1f} ohm")
+    for path, (voltage, current, correlation) in enumerate(chosen["bblna_noise"]):
+        print(f"# BBLNA {path} input noise per node: {math.sqrt(voltage) * 1e9:.3f} nV/rtHz, "
+              f"{math.sqrt(current) * 1e12:.3f} pA/rtHz, correlation "
+              f"{correlation / math.sqrt(voltage * current):+.3f}")
     print(f"trim_code = {code}")
     print(f"bblna_node_offset_v = {chosen['offset']:.4f}")
     for name in ("s11_db", "gain_i_db", "gain_q_db", "image_rejection_db", "h5_rel_db"):

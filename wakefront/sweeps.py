@@ -29,13 +29,14 @@ def main():
         return 2
 
     try:
-        code, _, _, switches, rf_node = estimate(folder, header, netlist, vdd, temp_c)
+        code, _, _, switches, rf_node, _, termination = estimate(folder, header, netlist, vdd, temp_c)
 
         # reflection at every code
-        baseband = blocks.run_baseband(folder / "codes", header, netlist, vdd)
+        baseband = blocks.run_baseband(folder / "codes", header, netlist, vdd, termination)
         rows = ["code,s11_db,gain_i_db,gain_q_db"]
         for each in trim.CODES:
-            figures = model.run(blocks.model_values(temp_c, baseband[each], switches, rf_node),
+            figures = model.run(blocks.model_values(temp_c, baseband[each], switches, rf_node,
+                                                    noise=False),
                                 folder / "codes" / f"model_{each}")
             rows.append(f"{each},{figures['s11_db']:.3f},{figures['gain_i_db']:.3f},"
                         f"{figures['gain_q_db']:.3f}")
@@ -46,9 +47,10 @@ def main():
         gains = []
         for index, offset in enumerate(OFFSETS_HZ):
             place = folder / "offsets" / f"point_{index}"
-            result = blocks.run_baseband(place, header, netlist, vdd, [code], offset_hz=offset)
+            result = blocks.run_baseband(place, header, netlist, vdd, termination, [code],
+                                         offset_hz=offset)
             figures = model.run(blocks.model_values(temp_c, result[code], switches, rf_node,
-                                                    offset_hz=offset), place)
+                                                    offset_hz=offset, noise=False), place)
             gains.append(figures["gain_i_db"])
             rows.append(f"{offset:.6g},{figures['gain_i_db']:.3f},{figures['gain_q_db']:.3f}")
         (folder / "offsets.csv").write_text("\n".join(rows) + "\n")
@@ -58,7 +60,7 @@ def main():
         intercepts = []
         for index, level in enumerate(TWO_TONE_LEVELS_V):
             intercept = blocks.run_two_tone(folder / "two_tone" / f"level_{index}", header, netlist,
-                                            vdd, code, level)
+                                            vdd, code, termination, level)
             intercepts.append(intercept)
             rows.append(f"{level:.4g},{intercept:.5g}")
         (folder / "two_tone.csv").write_text("\n".join(rows) + "\n")
