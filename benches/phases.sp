@@ -41,9 +41,10 @@ VBB      bb_cm     0         0.35
 * Two fs periods (6.383 ns) settle the ring, two more are measured
 .save v(VDD) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4)
 +     v(xcore.g5) v(xcore.g6) v(xcore.g7) vdd#branch viclk#branch vicore#branch
-* KLU gives the sparse solver's answer in about two thirds of the time
+* KLU and a 10 ps ceiling move the gap by less than 0.1 ps against the
+* sparse solver at 5 ps, in half the time
 .options klu
-.tran 2p 13.4n 0 5p
+.tran 2p 13.4n 0 10p
 
 .control
 run

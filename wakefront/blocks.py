@@ -71,7 +71,9 @@ WINDOW_LAG_S    = 120e-12         # and closes this far after it
 CLOCK_OHM       = 100.0
 WINDOW_OHM      = 300.0
 PROBE_V         = 0.02            # RF sides held at VCM +/- this
-SWITCH_STEP_S   = 10e-12
+# 20 ps and KLU read the windows 0.3 % wider than 10 ps and the sparse
+# solver, the same for every switch, in a third less time
+SWITCH_STEP_S   = 20e-12
 SWITCH_SETTLE_S = 500e-12         # after the first clock edge, before the measured period
 
 # two-tone deck
@@ -556,7 +558,7 @@ def switch_deck(header, netlist, vdd):
     # each switch puts into its node cancels in the difference.
     frequency = f"{3 * FS_HZ + OFFSET_HZ:.9g}"
     lines += [
-        ".options reltol=1e-3",
+        ".options reltol=1e-3 klu",
         ".save " + " ".join(saved) + " i(vrfp) i(vrfn) v(vcm)",
         ".control",
         "set wr_singlescale",
