@@ -424,6 +424,15 @@ CI over a two-core machine's reach
     response at its offset is interpolated through the three nearest 3fs
     tones, so the fs run is gone.
 
+Phase and switch decks
+    The phases bench runs on KLU with a 10 ps step ceiling, which took its
+    run at tt from 42 to 23 CPU-seconds and moved the gap by 0.04 ps at tt
+    and ff_n40C_1v98 and by 0.09 ps at sf_n40C_1v98. The core_phases bench
+    moved by 0.48 ps at ff_n40C_1v98 with the same ceiling and keeps 5 ps,
+    because its four runs cost little. The model bench's switch deck runs
+    on KLU at a 20 ps step, which reads every window 0.3 % wider (0.0849 to
+    0.0852 at tt) and took a third off the deck.
+
 Trimmed window of 128 periods
     A 128-period window on a grid of fs/128 would have halved the trimmed
     run, with the low tone at fs/256 fitted over half its cycle. On a

@@ -14,7 +14,9 @@ R. V. Rena's thesis on sub-sampling mixer-first RF front ends (2023) before
 any circuit was drawn, and a second reading of the plan added case R1. A
 review of the first release on transistors, which ran CI in a fresh clone and
 a deck of its own, added cases R2 to R8, and the drawing of the core added R9
-and R10. Each finding is listed with its failing case, its fix and the test
+and R10. A review of the whole release, which also ran the model bench with
+the codes forced and a deck of its own on the extracted core, added R11 to
+R15. Each finding is listed with its failing case, its fix and the test
 or run that covers it. The last column says whether that test exists in
 this release or is still to come, and open items stand in ``signoff/pending``.
 
@@ -188,4 +190,48 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        which holds 49.55 to 50.38 % at the four corners and sf_n40C_1v98.
      - Run: a copy of the phases bench with duty measures, recorded in the
        design notes.
-
+   * - R11
+     - high
+     - The trim re-ran at every corner's temperature and supply and chose
+       the least S11, which no limit asks for. At 1.62 V it picked code 0,
+       where the gain fell to 22.7 dB and the noise figure rose to 14.7 dB,
+       and the yield read 0 of 200.
+     - The tester trims once, at 27 °C and 1.8 V on the part's process and
+       passives, and the part holds that code everywhere. The code is the
+       highest whose predicted S11 at test reaches −12 dB, or the least
+       predicted S11 where none does. The frontend bench runs its tester
+       deck at those conditions, and the model bench trims every sample
+       there.
+     - Exists: frontend and model at every corner and sample, which print
+       trim_code, the S11, the gains and the noise figure; the yield row.
+   * - R13
+     - medium
+     - The noise figure held at tt with 0.29 dB to spare and missed 10 dB in
+       6 of 30 samples. The BBLNA noise was read at a fixed 570 Ω per node
+       for a window of 0.11, where the switch deck measures 0.085, and was
+       added per path outside the mixer solve.
+     - The switch deck runs first and gives each node its termination from
+       the measured windows and on-resistances. The baseband deck gives each
+       BBLNA half a noise voltage, a noise current and their correlation,
+       and the model carries them through the switched-node solve.
+     - Exists: model at every corner and in 30 samples at tt, which print
+       nf_db with its split; pytest closed forms of the noise terms.
+   * - R14
+     - medium
+     - The gain spread from 22.4 to 37.9 dB over the corners, and a fixed
+       detector threshold would move by as much.
+     - The trim at test alone brought every corner to code 7 (35.2 to
+       38.5 dB on the model). The gm-cells are source-degenerated and the
+       loads lowered, so the gm stage gain is a ratio of poly resistors and
+       8 dB lower, and the weights stay ratios of like parts.
+     - Exists: frontend gain_i and gain_q at every corner; model gain in 30
+       samples at tt.
+   * - R15
+     - medium
+     - No bench held the RF pads, and nothing said that the balun's centre
+       tap must have no DC path.
+     - 0.25 pF from each of RFP and RFN to VSS in the frontend bench, the
+       trim's de-embedding and the model, a 1 nF centre-tap capacitor in
+       the bench, and both stated in the datasheet's operating conditions.
+     - Exists: frontend and model at every corner; pytest of the balun
+       network.

@@ -197,7 +197,19 @@ def test_noise_codes_must_be_in_the_deck(tmp_path):
 
 
 def test_switch_deck_holds_every_level_at_the_bias_vcm():
-    text, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", 1.8)
+    text, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", [1.8])
     assert "Xbias pbias gbias nbias vcm vdd 0 bias" in text
     assert text.index("Xcore") < text.index("Xbias")
     assert all(f"Vbb{node} bb{node} held 0" in text for node in range(8))
+
+
+def test_switch_deck_runs_each_supply_in_turn():
+    text, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", [1.8, 1.62])
+    assert text.count("\nop\n") == 2 and "alter vdd = 1.62" in text
+    assert "alter @vck[pulse] = [ 0 1.62 " in text and "alter @vckb[pulse] = [ 1.62 0 " in text
+    assert all(f"alter @vw{phase}[pulse] = [ 0 1.62 " in text for phase in range(8))
+    for tag in ("s0", "s1"):
+        assert f"wrdata switches_{tag}_a.dat" in text and f"wrdata switches_{tag}_b.dat" in text
+    # the first supply is the netlist's own, with no alter ahead of it
+    assert text.index("VDD vdd 0 1.8") < text.index("alter vdd")
+    assert text.index("switches_s0_b.dat") < text.index("alter vdd = 1.62")

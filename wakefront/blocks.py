@@ -516,25 +516,39 @@ def same_draws(first, second, tolerance=1e-9):
 
 
 # ---------------------------------------------------------------- switch deck
-def switch_deck(header, netlist, vdd):
+def switch_deck(header, netlist, supplies):
+    """The switch deck at each supply in turn, in one ngspice run.
+
+    The first supply is the netlist's own. Each later one is applied by
+    altering the supply, clock and window sources, so every supply sees the
+    same mismatch draws without a second parse.
+    """
+    supplies = list(supplies)
+    vdd = supplies[0]
     clock_period = PERIOD_S / 4
     half = clock_period / 2 - CLOCK_EDGE_S
     start = 400e-12
     first_half = start + CLOCK_EDGE_S / 2
     window_width = clock_period / 2 + WINDOW_LEAD_S + WINDOW_LAG_S - WINDOW_EDGE_S
+
+    def clock(level, rising):
+        low, high = (0, level) if rising else (level, 0)
+        return f"{low} {high} {start:.6g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} {half:.6g} {clock_period:.6g}"
+
+    def window(level, phase):
+        opens = (first_half + phase * clock_period / 2 - WINDOW_LEAD_S - WINDOW_EDGE_S / 2) % PERIOD_S
+        return f"0 {level} {opens:.6g} {WINDOW_EDGE_S:g} {WINDOW_EDGE_S:g} {window_width:.6g} {PERIOD_S:.6g}"
+
     lines = header_lines("model bench: switch conductance of the mixer core", header, netlist)
     lines += [
         f"VDD vdd 0 {vdd}",
-        f"Vck ck_src 0 pulse(0 {vdd} {start:.6g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} {half:.6g} {clock_period:.6g})",
-        f"Vckb ckb_src 0 pulse({vdd} 0 {start:.6g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} {half:.6g} {clock_period:.6g})",
+        f"Vck ck_src 0 pulse({clock(vdd, True)})",
+        f"Vckb ckb_src 0 pulse({clock(vdd, False)})",
         f"Rck ck_src ck {CLOCK_OHM:g}",
         f"Rckb ckb_src ckb {CLOCK_OHM:g}",
     ]
     for phase in range(8):
-        opens = first_half + phase * clock_period / 2 - WINDOW_LEAD_S - WINDOW_EDGE_S / 2
-        opens %= PERIOD_S
-        lines += [f"Vw{phase} w{phase}_src 0 pulse(0 {vdd} {opens:.6g} {WINDOW_EDGE_S:g} {WINDOW_EDGE_S:g} "
-                  f"{window_width:.6g} {PERIOD_S:.6g})",
+        lines += [f"Vw{phase} w{phase}_src 0 pulse({window(vdd, phase)})",
                   f"Rw{phase} w{phase}_src w{phase} {WINDOW_OHM:g}"]
     # Every level follows the bias block's VCM, which the baseband deck will
     # settle only after this deck has given it the node terminations.
@@ -554,38 +568,47 @@ def switch_deck(header, netlist, vdd):
     stop = measured + PERIOD_S
     saved = [f"i(vbb{node})" for node in range(8)]
     analysis = f"tran {SWITCH_STEP_S:g} {stop:.6g} 0 {SWITCH_STEP_S:g}"
-    # The RF sides swap levels for the second run, so the gate charge that
-    # each switch puts into its node cancels in the difference.
     frequency = f"{3 * FS_HZ + OFFSET_HZ:.9g}"
     lines += [
         ".options reltol=1e-3 klu",
         ".save " + " ".join(saved) + " i(vrfp) i(vrfn) v(vcm)",
         ".control",
         "set wr_singlescale",
-        # every gate is low at t = 0, so the RF sides see only the off switches and wiring
-        "op",
-        "let vcm_v = v(vcm)",
-        "echo \"vcm_v = $&vcm_v\"",
-        "alter @vrfp[acmag] = 1",
-        f"ac lin 1 {frequency} {frequency}",
-        f"let rf_plus_f = abs(imag(i(vrfp))) / (2 * pi * {frequency})",
-        "echo \"rf_plus_f = $&rf_plus_f\"",
-        "alter @vrfp[acmag] = 0",
-        "alter @vrfn[acmag] = 1",
-        f"ac lin 1 {frequency} {frequency}",
-        f"let rf_minus_f = abs(imag(i(vrfn))) / (2 * pi * {frequency})",
-        "echo \"rf_minus_f = $&rf_minus_f\"",
-        "alter @vrfn[acmag] = 0",
-        analysis,
-        "wrdata switches_a.dat " + " ".join(saved),
-        f"alter vrfp = {-PROBE_V:g}",
-        f"alter vrfn = {PROBE_V:g}",
-        analysis,
-        "wrdata switches_b.dat " + " ".join(saved),
-        "quit",
-        ".endc",
-        ".end",
     ]
+    for index, level in enumerate(supplies):
+        tag = f"s{index}"
+        if index:
+            lines += [f"alter vdd = {level:g}",
+                      f"alter @vck[pulse] = [ {clock(level, True)} ]",
+                      f"alter @vckb[pulse] = [ {clock(level, False)} ]"]
+            lines += [f"alter @vw{phase}[pulse] = [ {window(level, phase)} ]" for phase in range(8)]
+        lines += [
+            f"alter vrfp = {PROBE_V:g}",
+            f"alter vrfn = {-PROBE_V:g}",
+            # every gate is low at t = 0, so the RF sides see only the off switches and wiring
+            "op",
+            f"let {tag}_vcm_v = v(vcm)",
+            f"echo \"{tag}_vcm_v = $&{tag}_vcm_v\"",
+            "alter @vrfp[acmag] = 1",
+            f"ac lin 1 {frequency} {frequency}",
+            f"let {tag}_rf_plus_f = abs(imag(i(vrfp))) / (2 * pi * {frequency})",
+            f"echo \"{tag}_rf_plus_f = $&{tag}_rf_plus_f\"",
+            "alter @vrfp[acmag] = 0",
+            "alter @vrfn[acmag] = 1",
+            f"ac lin 1 {frequency} {frequency}",
+            f"let {tag}_rf_minus_f = abs(imag(i(vrfn))) / (2 * pi * {frequency})",
+            f"echo \"{tag}_rf_minus_f = $&{tag}_rf_minus_f\"",
+            "alter @vrfn[acmag] = 0",
+            # The RF sides swap levels for the second run, so the gate charge
+            # that each switch puts into its node cancels in the difference.
+            analysis,
+            f"wrdata switches_{tag}_a.dat " + " ".join(saved),
+            f"alter vrfp = {-PROBE_V:g}",
+            f"alter vrfn = {PROBE_V:g}",
+            analysis,
+            f"wrdata switches_{tag}_b.dat " + " ".join(saved),
+        ]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved, measured, stop
 
 
@@ -635,19 +658,32 @@ def switch_windows(time, currents, start, stop):
     return switches
 
 
+def run_switches_at(folder, header, netlist, supplies):
+    """Per supply: each switch's window, skew and on-resistance, the RF node
+    capacitance and VCM, from one deck."""
+    supplies = list(supplies)
+    text, saved, start, stop = switch_deck(header, netlist, supplies)
+    log = run_deck("switches", text, folder)
+    names = [name.lower() for name in saved]
+    results = []
+    for index in range(len(supplies)):
+        tag = f"s{index}"
+        echoes = echoed(log, [f"{tag}_rf_plus_f", f"{tag}_rf_minus_f", f"{tag}_vcm_v"])
+        first = read_wrdata(Path(folder) / f"switches_{tag}_a.dat", names)
+        second = read_wrdata(Path(folder) / f"switches_{tag}_b.dat", names)
+        grid = first["time"]
+        currents = [(first[name] - np.interp(grid, second["time"], second[name])) / (2 * PROBE_V)
+                    for name in names]
+        windows = switch_windows(grid, currents, start, stop)
+        rf_node = (echoes[f"{tag}_rf_plus_f"] + echoes[f"{tag}_rf_minus_f"]) / 2
+        results.append((windows, rf_node, echoes[f"{tag}_vcm_v"]))
+    return results
+
+
 def run_switches(folder, header, netlist, vdd):
     """Each switch's window, skew and on-resistance, the RF node capacitance and VCM."""
-    text, saved, start, stop = switch_deck(header, netlist, vdd)
-    log = run_deck("switches", text, folder)
-    capacitance = echoed(log, ["rf_plus_f", "rf_minus_f", "vcm_v"])
-    names = [name.lower() for name in saved]
-    first = read_wrdata(Path(folder) / "switches_a.dat", names)
-    second = read_wrdata(Path(folder) / "switches_b.dat", names)
-    grid = first["time"]
-    currents = [(first[name] - np.interp(grid, second["time"], second[name])) / (2 * PROBE_V)
-                for name in names]
-    windows = switch_windows(grid, currents, start, stop)
-    return windows, (capacitance["rf_plus_f"] + capacitance["rf_minus_f"]) / 2, capacitance["vcm_v"]
+    (result,) = run_switches_at(folder, header, netlist, [vdd])
+    return result
 
 
 # ---------------------------------------------------------------- two-tone deck

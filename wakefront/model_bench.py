@@ -66,15 +66,21 @@ def test_code(folder, header, netlist, vdd, temp_c):
     """The tester's code: the model's reflection at code 4 at 27 C and 1.8 V.
 
     The decks keep the corner's process, passives and seed, so a mismatch
-    sample is trimmed on its own draws. Returns the code, the predictions
-    and the test-condition block results, which serve the corner as well
-    when it is at the test conditions.
+    sample is trimmed on its own draws. Returns the code, the predictions,
+    the test-condition block results, which serve the corner as well when it
+    is at the test conditions, and the corner's switches when only its
+    supply differs from the tester's.
     """
     folder = Path(folder) / "tester"
     measured = trim.MEASURED_CODE
+    supplies = [trim.TEST_VDD]
     if not trim.at_test(vdd, temp_c):
         header = trim.test_header(header, folder)
-    switches, rf_node, vcm = blocks.run_switches(folder / "switches", header, netlist, trim.TEST_VDD)
+        # a corner at the test temperature gets its own switches from the same deck
+        if abs(temp_c - trim.TEST_TEMP_C) < 1e-9:
+            supplies.append(vdd)
+    switched = blocks.run_switches_at(folder / "switches", header, netlist, supplies)
+    switches, rf_node, vcm = switched[0]
     termination = blocks.mixer_side_ohm(switches)
     baseband = blocks.run_baseband(folder / "baseband", header, netlist, trim.TEST_VDD, termination,
                                    [measured])
@@ -83,7 +89,7 @@ def test_code(folder, header, netlist, vdd, temp_c):
                                            noise=False), folder / "model")
     reflection = complex(tester["reflection_re"], tester["reflection_im"])
     code, predictions = trim.pick_code(reflection, 3 * FS_HZ + blocks.OFFSET_HZ)
-    return code, predictions, (baseband, switches, rf_node, vcm, termination)
+    return code, predictions, (baseband, switches, rf_node, vcm, termination), switched[1:]
 
 
 def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
@@ -95,9 +101,9 @@ def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
     """
     folder = Path(folder)
     measured = trim.MEASURED_CODE
-    tested = None
+    tested, corner_switches = None, []
     if code is None:
-        code, _, tested = test_code(folder, header, netlist, vdd, temp_c)
+        code, _, tested, corner_switches = test_code(folder, header, netlist, vdd, temp_c)
     if tested is not None and trim.at_test(vdd, temp_c):
         first, switches, rf_node, vcm, termination = tested
         codes = sorted({measured, code})
@@ -106,7 +112,10 @@ def estimate(folder, header, netlist, vdd, temp_c, code=None, two_tone=False):
         if not blocks.same_draws(first[measured], baseband[measured]):
             raise WaveformError("the trimmed baseband deck did not repeat the mismatch of the first")
     else:
-        switches, rf_node, vcm = blocks.run_switches(folder / "switches", header, netlist, vdd)
+        if corner_switches:
+            switches, rf_node, vcm = corner_switches[0]
+        else:
+            switches, rf_node, vcm = blocks.run_switches(folder / "switches", header, netlist, vdd)
         termination = blocks.mixer_side_ohm(switches)
         baseband = blocks.run_baseband(folder / "baseband", header, netlist, vdd, termination, [code],
                                        [code])
