@@ -118,8 +118,10 @@ which raises Ro from 4 kΩ to 6.2 kΩ, and the inverters carry 170 µA, which
 raises Gm from 3.4 mS to 4.3 mS. RF4 is 5.4 kΩ and the code sets
 RF = RF4·(0.30 + 0.175·code), which gives S = 0.467 and an RB span of 0.67
 to 1.24 times its code-4 value. The BBLNA gain is 21.5 dB at code 4 and
-14 dB at code 0 at ss_085C_1v62, and the I and Q loads of 8.7 kΩ add 1.2 dB
-at every corner. At the slow corners code 0 is picked and the real part stays
+14 dB at code 0 at ss_085C_1v62, and the I and Q loads of 8.7 kΩ added
+1.2 dB at every corner (section 1.8 gives the present gm stage). At the
+slow corners the per-corner trim of that time picked code 0, and the real
+part stays
 at 61 to 71 Ω, because a lower RF would take the gain below 21 dB. More reach
 needs more Gm or a lower switch resistance.
 
@@ -176,7 +178,9 @@ least current-source drain voltage is 0.293 V (the BBLNA CMFB tail, XMET).
 The BBLNA NMOS drain sits 0.243 V above its saturation voltage. The line with
 least room is the gm-cell pair: with GBIAS at 0.117 V and its tail at the
 budgeted 0.25 V, 1.253 V of source-gate voltage is available against the
-1.087 V it uses.
+1.087 V it uses. The table was generated on the cells before the gm-cells
+were degenerated (section 1.8) and has not been generated again, and its
+pair line does not take off the 70 mV that RS drops at ss_n40C_1v62.
 
 Every device that is meant to be saturated and has less than 50 mV of margin
 is one of three kinds, and none of them depends on that margin. The BBLNA
@@ -218,6 +222,23 @@ ss_085C_1v62    27.17      9.91     −15.0       −10.2    0.288
 ff_n40C_1v98    30.07      9.13     −16.0       −16.8    0.238
 ==============  =========  =======  ==========  =======  ===========
 
+The attempts are listed below, each run on the model bench at the four
+corners with the tester's code 7 on that attempt's cells (old noise
+estimate of section 5.2's fixed termination). Gains and IIP3 are given at
+tt, ss_n40C_1v62, ss_085C_1v62 and ff_n40C_1v98.
+
+=========================================  =========================  ==========================
+Attempt                                    Gain, dB                   IIP3, dBm
+=========================================  =========================  ==========================
+1  loads of 3.5 kΩ only                    29.6 / 28.7 / 27.6 / 30.9  −24.7 / −27.3 / −23.8 / −25.4
+2  RS 7.7 kΩ, loads 8.7 kΩ, 24-finger pair  28.9 / 28.2 / 27.1 / 29.9  −13.5 / −15.5 / −13.3 / −14.7
+3  48-finger pair, RS 6.5 kΩ, loads 7.2 kΩ  28.6 / 27.9 / 26.8 / 29.7  −14.9 / −17.4 / −14.5 / −15.6
+4  48-finger pair, RS 6.0 kΩ, loads 7.2 kΩ  29.0 / 28.2 / 27.2 / 30.1  −15.3 / −17.9 / −15.0 / −16.0
+=========================================  =========================  ==========================
+
+Attempt 2 reached a noise figure of 10.13 dB at ss_085C_1v62 and attempt 1
+left the output common mode at 0.13 V, so attempt 4 is kept.
+
 The noise figure sets how far the degeneration can go. The load's noise
 referred to the gm-cell input is RL/A² and dominates, so at a fixed gain
 the noise grows with RL and RS together while the IP3 grows with gm·RS.
@@ -225,6 +246,39 @@ At ss_n40C_1v62 the DC drop across RS is 70 mV and the tail keeps 0.38 V
 of drain-source voltage against its 0.25 V budget. In 30 mismatch samples
 at tt the fs rejection was at least 38.1 dB, the noise figure at most
 9.53 dB and the gain 28.3 to 29.4 dB, all at code 7.
+
+1.9 Trim at test
+----------------
+
+The tester trims each part once, at 27 °C and 1.8 V on its process and
+passive corner, and the part keeps that code from −40 to 85 °C and 1.62 to
+1.98 V. The trim applies the highest code whose predicted S11 at test is
+−12 dB or lower, which leaves 3 dB for temperature, supply and mismatch
+against the limit, and the least predicted S11 only where no code reaches
+that level. Code 7 gives the most gain and the least noise, and the
+prediction reaches −12 dB with it at every process corner, so every corner
+runs at code 7. The earlier trim, re-run at each corner towards the least
+S11, picked code 0 at the slow corners and at 1.62 V, where the gain was
+22 dB and the noise figure 14 to 15.6 dB.
+
+The table below gives the CI run of the README at the four corners: the
+S11 that the trim predicts at test for code 7, the S11 and gain to I of the
+part at the corner, and the model's noise figure estimate.
+
+==============  =============  ============  ==========  ==========
+Corner          S11 at test,   S11 after     Gain to I,  NF, dB
+                predicted, dB  trim, dB      dB          (model)
+==============  =============  ============  ==========  ==========
+tt_027C_1v80    −16.56         −15.41        28.76       8.94
+ss_n40C_1v62    −14.92         −12.11        28.24       9.03
+ss_085C_1v62    −14.92         −10.18        27.18       9.14
+ff_n40C_1v98    −16.99         −14.86        29.64       9.19
+==============  =============  ============  ==========  ==========
+
+The RF pads of 0.25 pF a side moved the untrimmed S11 at tt from −20.1 to
+about −16.4 dB, and the code-7 prediction is about 1.2 dB better than the
+part reads at tt, the optimism at the top code that section 1.5 describes.
+ss_085C_1v62 keeps the least margin, about 1.2 dB to the −9 dB limit.
 
 2. Design failures
 ==================
@@ -423,6 +477,21 @@ CI over a two-core machine's reach
     beside 3fs tones at fs/256, fs/64, 6fs/256 and 9fs/256, and the 3fs
     response at its offset is interpolated through the three nearest 3fs
     tones, so the fs run is gone.
+
+CI still over 150 CPU-minutes
+    The fresh-clone CI run at commit 8103cea took 182 CPU-minutes and
+    28.9 minutes of wall time on eight cores. By the times of its run
+    folders the frontend bench took about 62 CPU-minutes (about 15.5 a
+    corner, of which the 272-period corner run is 13), the model bench
+    about 79 (13.5 s a sample at 1.8 V and 16 s a sample at 1.62 V, where
+    each sample is simulated at 27 °C and 1.8 V for its trim and again at
+    the corner), the two faults that rerun the 30 mismatch samples about
+    14, the phase benches about 16, and layout, DRC, LVS, extraction,
+    stability, start-up and pytest the rest. The frontend bench stays above
+    10 CPU-minutes a corner, because a tone at 1.25 MHz or below needs 256
+    clock periods of the whole front end at about 3.2 s each. The 200
+    yield samples of the stretch row cost 53 minutes alone. This stands in
+    ``signoff/pending``.
 
 Phase and switch decks
     The phases bench runs on KLU with a 10 ps step ceiling, which took its
@@ -742,17 +811,20 @@ the drivers beside the switches is estimated to save 0.1 to 0.2 mW.
 4.2 Match at ss_085C_1v62
 -------------------------
 
-S11 after trim is −13.4 dB at ss_085C_1v62 against an aim of −15 dB (the
-limit is −9 dB). Section 1.5 gives the reason: the trim already picks code 0
-there, and −15 dB would need RB below 1/Gm. Shrinking the spread of the
-mixer itself, the switch resistance at low supply and the narrower pulse at
-ss, is the lever that is left.
+The earlier aim of −15 dB after trim at ss_085C_1v62 assumed a trim at
+every corner towards the least S11. The trim at test of section 1.9 picks
+the code of most gain that reaches −12 dB at 27 °C and 1.8 V, so it trades
+that return loss for gain and noise figure, and S11 at ss_085C_1v62 is now
+about −10.2 dB against the limit of −9 dB. The aim is not pursued. Shrinking
+the spread of the mixer itself, the switch resistance at low supply and the
+narrower pulse at ss, would give that corner more room.
 
 4.3 Noise figure
 ----------------
 
-The model estimates a DSB noise figure of 8.28 dB at tt_027C_1v80 against
-the architecture's aim of 7 dB (the limit is 10 dB). The BBLNA's input noise
+The model estimates a DSB noise figure of 8.94 dB at tt_027C_1v80 against
+the architecture's aim of 7 dB (the limit is 10 dB), in the CI run of the
+README. The BBLNA's input noise
 sets it, as section 5.2 shows. Halving that noise needs about twice the
 BBLNA current, which the power ceiling of section 4.1 does not allow.
 
@@ -813,7 +885,9 @@ The rest of the chain is the noise at I and Q less what the BBLNA outputs
 carry at the mixer's termination.
 
 At tt_027C_1v80 and code 7 the noise at I splits as below, relative to the
-antenna's own noise in both sidebands of 3fs. The BBLNA's input noise
+antenna's own noise in both sidebands of 3fs, from the model bench on the
+cells of commit b52bf5a, before the gm-cells were degenerated
+(section 1.8). The BBLNA's input noise
 there is 3.7 nV/√Hz and 1.9 pA/√Hz per node with a correlation of −0.31.
 
 ==================  ======
@@ -827,7 +901,8 @@ Noise factor        6.73
 ==================  ======
 
 The table below gives the figure at the four corners with the node
-terminations that the switches give, against the former estimate, which
+terminations that the switches give, on the same cells and runs, against
+the former estimate, which
 drove every node through a fixed 570 Ω and added the BBLNA noise per path
 outside the mixer's solve.
 
@@ -849,42 +924,50 @@ divide the BBLNA's series noise less than the signal's.
 --------------------------
 
 The model bench applies the product's trim procedure to the model's own
-reflection at code 4, exactly as the tester does on the part. The model
-reads S11 at code 4 as −22.5 dB at tt (the transistors read −20.1 dB), and
-the procedure then picks code 3 where the transistors gave 4. Code 3 costs
-1.4 dB of gain and 0.5 dB of noise figure against code 4, so the model's
-noise figure and yield are read at a code one step below the part's.
+reflection at code 4 at 27 °C and 1.8 V, exactly as the tester does on the
+part. The model reads S11 about 1.5 dB better than the transistors at tt,
+but with the rule of section 1.9 both pick code 7 at every corner, so the
+model's noise figure and yield are read at the part's code.
 
 5.4 Mismatch and yield
 ----------------------
 
-In the fresh-clone CI run of 2026-12-21 at commit 3165c32 the fs rejection
-held in all 30 samples at tt_027C_1v80, the least being 34.6 dB (nominal
-58.8 dB), and the model agreed with the transistors' gain within 0.14,
-0.22, 0.26 and 0.47 dB at the four corners. The noise figure missed 10 dB
-in 6 of those 30 samples (10.6 to 11.0 dB), where the trim picked code 2.
+In the fresh-clone CI run of 2026-12-21 at commit 8103cea the fs rejection
+held in all 30 samples at tt_027C_1v80, the least being 38.5 dB (nominal
+57.0 dB), every sample was trimmed to code 7, and the noise figure lay in
+8.62 to 9.22 dB. The model agreed with the transistors' gain within 0.26,
+0.01, 0.02 and 0.43 dB at the four corners.
 
-The estimated yield at 1.62 V, the stretch row, is 0 of 200 samples. In
-every sample the trim picks code 0, because the narrower windows at the
-lower supply (x of 0.072 to 0.076 against 0.085 at 1.8 V) raise the
-mixer's input impedance, and code 0 gives the BBLNA only 13.6 dB of gain.
-The noise figure then reads 14.1 to 15.6 dB. At the nominal part the
-noise at I splits as 1.76 (antenna and balun), 0.56 (switches), 13.2
-(BBLNA) and 14.1 (gm-cells and load) of the antenna's own share, so both
-the BBLNA's input noise and the gm-cells' noise referred through the low
-code gain would have to fall. Every other row that the model estimates
-held in every sample. The nominal figures were read from the model bench
-at tt_027C_1v80 with the supply at 1.62 V on commit 3165c32 plus the
-printed noise split.
+The estimated yield at 1.62 V, the stretch row, is 0.995. Each sample is
+trimmed at 27 °C and 1.8 V on its own draws and then run at 1.62 V with
+that code. The earlier trim, re-run at 1.62 V, picked code 0 in every
+sample and gave a yield of 0, with the noise figure at 14.1 to 15.6 dB. In
+the one failing sample, sample 111, the first BBLNA settled with both
+outputs and both inputs at 0.63 V against a VCM of 0.345 V in the tester's
+deck at code 4, and the deck voided the sample as a part that fails.
+Direct Newton iteration and gmin stepping both reach that state on a copy
+of the deck, so it is an operating point of the sample's circuit and not
+of the solver. It is a case of the common-mode loop under mismatch, seen
+here at tt and 1.8 V, and the largest BBLNA node offset in the other
+samples at 1.62 V was 137 mV.
 
 5.5 Linearity
 -------------
 
 The model carries the two-tone intercept of the baseband chain to the
-antenna. The in-band IIP3 is −20.1 dBm at tt, −13.7 and −10.7 dBm at the
-slow corners and −25.4 dBm at ff_n40C_1v98 (CI run above), against the
-stretch aim of −12 dBm. The intercept falls as the code and the gain rise,
-because the gm-cells see the larger BBLNA swing. At 1.62 V and code 0 it
-reads −11.8 dBm. The degenerated gm-cells of section 1.8 raise it to
-−17.9 to −15.0 dBm with the tester's code 7, and more degeneration would
-take the noise figure at ss_085C_1v62 over 10 dB.
+antenna. With the per-corner trim and the undegenerated gm-cells the
+in-band IIP3 was −25.4 to −10.7 dBm (CI run at commit 3165c32), falling as
+the code and the gain rose, because the gm-cells saw the larger BBLNA
+swing. In the CI run at commit 8103cea, with the tester's code 7 and the
+degenerated gm-cells of section 1.8, it is −15.3 dBm at tt, −17.9 and
+−14.9 dBm at the slow corners and −15.8 dBm at ff_n40C_1v98, against the
+stretch aim of −12 dBm.
+
+The aim is missed after three recorded attempts on the gm stage, the
+attempts 2 to 4 in the table of section 1.8, with their failures in
+section 2.3. The best
+worst-corner figure was −15.5 dBm (attempt 2, RS = 7.7 kΩ into 8.7 kΩ),
+which took the noise figure at ss_085C_1v62 to 10.13 dB. The kept design
+reads −17.9 dBm at its worst corner. The load's noise referred to the
+gm-cell input limits the degeneration, so a further step needs a
+lower-noise gm stage or less BBLNA swing at the same gain.

@@ -213,3 +213,11 @@ def test_switch_deck_runs_each_supply_in_turn():
     # the first supply is the netlist's own, with no alter ahead of it
     assert text.index("VDD vdd 0 1.8") < text.index("alter vdd")
     assert text.index("switches_s0_b.dat") < text.index("alter vdd = 1.62")
+
+
+def test_only_the_listed_supplies_run_loose():
+    text, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", [1.8, 1.62], loose=(0,))
+    first, second = text.index("option " + blocks.LOOSE_OPTIONS), text.index("option " + blocks.TIGHT_OPTIONS)
+    assert first < text.index("switches_s0_a.dat") < second < text.index("switches_s1_a.dat")
+    single, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", [1.8])
+    assert "option reltol" not in single

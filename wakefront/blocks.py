@@ -75,6 +75,10 @@ PROBE_V         = 0.02            # RF sides held at VCM +/- this
 # solver, the same for every switch, in a third less time
 SWITCH_STEP_S   = 20e-12
 SWITCH_SETTLE_S = 500e-12         # after the first clock edge, before the measured period
+# A tester's switches that serve only the code choice run looser, which
+# reads each window within 0.1 % at 1.8 V in 40 % less time.
+LOOSE_OPTIONS   = "reltol=2e-3 trtol=14"
+TIGHT_OPTIONS   = "reltol=1e-3 trtol=7"
 
 # two-tone deck
 TONE_OFFSETS_HZ = (FS_HZ / 64, FS_HZ / 64 + FS_HZ / 256)
@@ -516,12 +520,13 @@ def same_draws(first, second, tolerance=1e-9):
 
 
 # ---------------------------------------------------------------- switch deck
-def switch_deck(header, netlist, supplies):
+def switch_deck(header, netlist, supplies, loose=()):
     """The switch deck at each supply in turn, in one ngspice run.
 
     The first supply is the netlist's own. Each later one is applied by
     altering the supply, clock and window sources, so every supply sees the
-    same mismatch draws without a second parse.
+    same mismatch draws without a second parse. The supplies whose index is
+    in ``loose`` run at LOOSE_OPTIONS.
     """
     supplies = list(supplies)
     vdd = supplies[0]
@@ -577,6 +582,8 @@ def switch_deck(header, netlist, supplies):
     ]
     for index, level in enumerate(supplies):
         tag = f"s{index}"
+        if loose:
+            lines.append(f"option {LOOSE_OPTIONS if index in loose else TIGHT_OPTIONS}")
         if index:
             lines += [f"alter vdd = {level:g}",
                       f"alter @vck[pulse] = [ {clock(level, True)} ]",
@@ -658,11 +665,11 @@ def switch_windows(time, currents, start, stop):
     return switches
 
 
-def run_switches_at(folder, header, netlist, supplies):
+def run_switches_at(folder, header, netlist, supplies, loose=()):
     """Per supply: each switch's window, skew and on-resistance, the RF node
     capacitance and VCM, from one deck."""
     supplies = list(supplies)
-    text, saved, start, stop = switch_deck(header, netlist, supplies)
+    text, saved, start, stop = switch_deck(header, netlist, supplies, loose)
     log = run_deck("switches", text, folder)
     names = [name.lower() for name in saved]
     results = []

@@ -79,7 +79,9 @@ def test_code(folder, header, netlist, vdd, temp_c):
         # a corner at the test temperature gets its own switches from the same deck
         if abs(temp_c - trim.TEST_TEMP_C) < 1e-9:
             supplies.append(vdd)
-    switched = blocks.run_switches_at(folder / "switches", header, netlist, supplies)
+    # the tester's own switches serve the code choice alone when the corner has its own
+    loose = (0,) if len(supplies) > 1 else ()
+    switched = blocks.run_switches_at(folder / "switches", header, netlist, supplies, loose)
     switches, rf_node, vcm = switched[0]
     termination = blocks.mixer_side_ohm(switches)
     baseband = blocks.run_baseband(folder / "baseband", header, netlist, trim.TEST_VDD, termination,
