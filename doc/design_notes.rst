@@ -472,8 +472,8 @@ CI over a two-core machine's reach
     by 0.05 dB and the gains by less than 0.01 dB. Device bypass saved a
     further fifth but moved the gains by 0.16 dB and the single-tone image
     rejection from 67 to 49 dB, so it is not used. The tester window was
-    cut to 32 periods, which moved its reflection by 0.0005, and the settle
-    to 16 periods. The fs tone now rides in the trimmed run at 5fs/256
+    cut to 24 periods after a 12-period settle, which moved its reflection
+    by 0.0002, and the corner run's settle to 16 periods. The fs tone now rides in the trimmed run at 5fs/256
     beside 3fs tones at fs/256, fs/64, 6fs/256 and 9fs/256, and the 3fs
     response at its offset is interpolated through the three nearest 3fs
     tones, so the fs run is gone.
