@@ -269,9 +269,9 @@ part at the corner, and the model's noise figure estimate.
 Corner          S11 at test,   S11 after     Gain to I,  NF, dB
                 predicted, dB  trim, dB      dB          (model)
 ==============  =============  ============  ==========  ==========
-tt_027C_1v80    −16.56         −15.41        28.76       8.94
-ss_n40C_1v62    −14.92         −12.11        28.24       9.03
-ss_085C_1v62    −14.92         −10.18        27.18       9.14
+tt_027C_1v80    −16.59         −15.41        28.76       8.94
+ss_n40C_1v62    −14.97         −12.11        28.24       9.03
+ss_085C_1v62    −14.97         −10.18        27.18       9.14
 ff_n40C_1v98    −16.99         −14.86        29.64       9.19
 ==============  =============  ============  ==========  ==========
 
@@ -473,25 +473,28 @@ CI over a two-core machine's reach
     further fifth but moved the gains by 0.16 dB and the single-tone image
     rejection from 67 to 49 dB, so it is not used. The tester window was
     cut to 24 periods after a 12-period settle, which moved its reflection
-    by 0.0002, and the corner run's settle to 16 periods. The fs tone now rides in the trimmed run at 5fs/256
-    beside 3fs tones at fs/256, fs/64, 6fs/256 and 9fs/256, and the 3fs
+    by 0.0002, and the corner run's settle to 16 periods. The fs tone now
+    rides in the trimmed run at 5fs/256 beside 3fs tones at fs/256, fs/64, 6fs/256 and 9fs/256, and the 3fs
     response at its offset is interpolated through the three nearest 3fs
     tones, so the fs run is gone.
 
-CI still over 150 CPU-minutes
-    The fresh-clone CI run at commit 8103cea took 182 CPU-minutes and
-    28.9 minutes of wall time on eight cores. By the times of its run
-    folders the frontend bench took about 62 CPU-minutes (about 15.5 a
-    corner, of which the 272-period corner run is 13), the model bench
-    about 79 (13.5 s a sample at 1.8 V and 16 s a sample at 1.62 V, where
-    each sample is simulated at 27 °C and 1.8 V for its trim and again at
-    the corner), the two faults that rerun the 30 mismatch samples about
-    14, the phase benches about 16, and layout, DRC, LVS, extraction,
-    stability, start-up and pytest the rest. The frontend bench stays above
-    10 CPU-minutes a corner, because a tone at 1.25 MHz or below needs 256
-    clock periods of the whole front end at about 3.2 s each. The 200
-    yield samples of the stretch row cost 53 minutes alone. This stands in
-    ``signoff/pending``.
+Cost of the trim at test
+    The fresh-clone CI run at commit 8103cea, the first with the trim at
+    test, took 182 CPU-minutes and 28.9 minutes of wall time on eight
+    cores. By the times of its run folders the frontend bench took about
+    62 CPU-minutes (about 15.5 a corner, of which the 272-period corner run
+    is 13), the model bench about 79 (13.5 s a sample at 1.8 V and 16 s a
+    sample at 1.62 V, where each sample is simulated at 27 °C and 1.8 V for
+    its trim and again at the corner), the two faults that rerun the 30
+    mismatch samples about 14, and the phase benches about 16. The tester
+    run was then cut to 36 periods, and a yield sample's own switches at
+    27 °C and 1.8 V, which serve only its code, run at reltol = 2e-3 and
+    trtol = 14 in the same deck as its switches at 1.62 V, which keep the
+    tight tolerances. The run at commit 0872082 took 147 CPU-minutes and
+    23.4 minutes of wall time with the same figures. The frontend bench
+    stays above 10 CPU-minutes a corner, because a tone at 1.25 MHz or
+    below needs 256 clock periods of the whole front end at about 3.2 s
+    each.
 
 Phase and switch decks
     The phases bench runs on KLU with a 10 ps step ceiling, which took its
@@ -932,7 +935,7 @@ model's noise figure and yield are read at the part's code.
 5.4 Mismatch and yield
 ----------------------
 
-In the fresh-clone CI run of 2026-12-21 at commit 8103cea the fs rejection
+In the fresh-clone CI run of 2026-12-21 at commit 0872082 the fs rejection
 held in all 30 samples at tt_027C_1v80, the least being 38.5 dB (nominal
 57.0 dB), every sample was trimmed to code 7, and the noise figure lay in
 8.62 to 9.22 dB. The model agreed with the transistors' gain within 0.26,
@@ -958,7 +961,7 @@ The model carries the two-tone intercept of the baseband chain to the
 antenna. With the per-corner trim and the undegenerated gm-cells the
 in-band IIP3 was −25.4 to −10.7 dBm (CI run at commit 3165c32), falling as
 the code and the gain rose, because the gm-cells saw the larger BBLNA
-swing. In the CI run at commit 8103cea, with the tester's code 7 and the
+swing. In the CI run at commit 0872082, with the tester's code 7 and the
 degenerated gm-cells of section 1.8, it is −15.3 dBm at tt, −17.9 and
 −14.9 dBm at the slow corners and −15.8 dBm at ff_n40C_1v98, against the
 stretch aim of −12 dBm.
