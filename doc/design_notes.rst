@@ -491,7 +491,14 @@ Cost of the trim at test
     27 °C and 1.8 V, which serve only its code, run at reltol = 2e-3 and
     trtol = 14 in the same deck as its switches at 1.62 V, which keep the
     tight tolerances. The run at commit 0872082 took 147 CPU-minutes and
-    23.4 minutes of wall time with the same figures. The frontend bench
+    23.4 minutes of wall time with the same figures, and a repeat at commit
+    7aa4327, with only documents changed, took 174 CPU-minutes and 26.7
+    minutes. The CPU time of one run therefore varies by about a fifth under
+    an eight-way load, and the 150-minute aim is not held with margin. The
+    levers left are a model sample's two model runs of about 1.3 s each,
+    where the tester needs only the reflection, one baseband deck for both
+    supplies of a yield sample, and the 60 mismatch samples that the two
+    weight faults rerun. The frontend bench
     stays above 10 CPU-minutes a corner, because a tone at 1.25 MHz or
     below needs 256 clock periods of the whole front end at about 3.2 s
     each.

@@ -45,7 +45,12 @@ eight cores and 147 CPU-minutes (8,561 s user and 265 s system, measured
 with `env time` around `bash .ci/run`, simulators included), which is about
 74 minutes on a two-core machine. All three sign-off configurations ended
 in SIGNOFF PASS. The same run at commit 8103cea, before the tester run was
-shortened, gave the same figures but for the tester's own readings.
+shortened, gave the same figures but for the tester's own readings. A
+repeat at commit 7aa4327, which changed only documents, gave the same
+figures in 26.7 minutes and 174 CPU-minutes (10,116 s user and 292 s
+system), so the CPU time of one run varies by about a fifth on this
+machine under an eight-way load, and the project's aim of 150 CPU-minutes
+is not held with margin.
 
 "Extracted core" means the mixer core extracted from its layout
 (capacitance only) with the other blocks on their schematics, "schematic"
@@ -126,10 +131,11 @@ Two design targets are not met, although their rows are: the power of
 7.34 mW at tt is over the 7 mW ceiling, and the noise figure is over the
 7 dB aim. The design notes give the reasons and what was tried.
 
-`signoff/pending` holds two items of the project's own: the IIP3 stretch
-row, which gates nothing and is listed so that every unmet figure stands in
-one list, and a case of the corner crossings where the stability bench
-finds no operating point (design notes, section 2.6).
+`signoff/pending` holds three items of the project's own: the IIP3
+stretch row, which gates nothing and is listed so that every unmet figure
+stands in one list, CI's CPU time against the 150-minute aim, and a case
+of the corner crossings where the stability bench finds no operating point
+(design notes, section 2.6).
 
 ## 2 Use
 
