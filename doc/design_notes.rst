@@ -227,14 +227,14 @@ corners with the tester's code 7 on that attempt's cells (old noise
 estimate of section 5.2's fixed termination). Gains and IIP3 are given at
 tt, ss_n40C_1v62, ss_085C_1v62 and ff_n40C_1v98.
 
-=========================================  =========================  ==========================
-Attempt                                    Gain, dB                   IIP3, dBm
-=========================================  =========================  ==========================
-1  loads of 3.5 kΩ only                    29.6 / 28.7 / 27.6 / 30.9  −24.7 / −27.3 / −23.8 / −25.4
-2  RS 7.7 kΩ, loads 8.7 kΩ, 24-finger pair  28.9 / 28.2 / 27.1 / 29.9  −13.5 / −15.5 / −13.3 / −14.7
-3  48-finger pair, RS 6.5 kΩ, loads 7.2 kΩ  28.6 / 27.9 / 26.8 / 29.7  −14.9 / −17.4 / −14.5 / −15.6
-4  48-finger pair, RS 6.0 kΩ, loads 7.2 kΩ  29.0 / 28.2 / 27.2 / 30.1  −15.3 / −17.9 / −15.0 / −16.0
-=========================================  =========================  ==========================
+===========================================  =========================  =============================
+Attempt                                      Gain, dB                   IIP3, dBm
+===========================================  =========================  =============================
+1  loads of 3.5 kΩ only                      29.6 / 28.7 / 27.6 / 30.9  −24.7 / −27.3 / −23.8 / −25.4
+2  RS 7.7 kΩ, loads 8.7 kΩ, 24-finger pair   28.9 / 28.2 / 27.1 / 29.9  −13.5 / −15.5 / −13.3 / −14.7
+3  48-finger pair, RS 6.5 kΩ, loads 7.2 kΩ   28.6 / 27.9 / 26.8 / 29.7  −14.9 / −17.4 / −14.5 / −15.6
+4  48-finger pair, RS 6.0 kΩ, loads 7.2 kΩ   29.0 / 28.2 / 27.2 / 30.1  −15.3 / −17.9 / −15.0 / −16.0
+===========================================  =========================  =============================
 
 Attempt 2 reached a noise figure of 10.13 dB at ss_085C_1v62 and attempt 1
 left the output common mode at 0.13 V, so attempt 4 is kept.
@@ -884,7 +884,7 @@ a current i drawn from its node, and the real part of their correlation.
 The baseband deck reads the output noise of each path with every node
 terminated by the mixer's resistance, shorted (1 Ω) and open (1 MΩ), all
 noiseless, and solves the three densities from the output density
-|A|²|Gs·e − i|²/|Gs + Y|² of each half. The model's solve at 3fs gives the
+``|A|² |Gs·e − i|² / |Gs + Y|²`` of each half. The model's solve at 3fs gives the
 mixer's own conductance matrix G between the eight nodes, so that each
 amplifier sees u = (G − Y)⁻¹(G·e + i). G carries the charge that the RF node
 hands from one switch to the next (about 20 % of a node's own conductance
