@@ -491,9 +491,9 @@ Cost of the trim at test
     27 °C and 1.8 V, which serve only its code, run at reltol = 2e-3 and
     trtol = 14 in the same deck as its switches at 1.62 V, which keep the
     tight tolerances. The run at commit 0872082 took 147 CPU-minutes and
-    23.4 minutes of wall time with the same figures, and a repeat at commit
-    7aa4327, with only documents changed, took 174 CPU-minutes and 26.7
-    minutes. The CPU time of one run therefore varies by about a fifth under
+    23.4 minutes of wall time with the same figures, and repeats at
+    commits 7aa4327 and 9c86953, with only documents changed, took 174 and
+    159 CPU-minutes and 26.7 and 25.2 minutes. The CPU time of one run therefore varies by about a fifth under
     an eight-way load, and the 150-minute aim is not held with margin. The
     levers left are a model sample's two model runs of about 1.3 s each,
     where the tester needs only the reflection, one baseband deck for both

@@ -46,11 +46,11 @@ with `env time` around `bash .ci/run`, simulators included), which is about
 74 minutes on a two-core machine. All three sign-off configurations ended
 in SIGNOFF PASS. The same run at commit 8103cea, before the tester run was
 shortened, gave the same figures but for the tester's own readings. A
-repeat at commit 7aa4327, which changed only documents, gave the same
-figures in 26.7 minutes and 174 CPU-minutes (10,116 s user and 292 s
-system), so the CPU time of one run varies by about a fifth on this
-machine under an eight-way load, and the project's aim of 150 CPU-minutes
-is not held with margin.
+repeat at commit 7aa4327 and another at commit 9c86953, which changed
+only documents, gave the same figures in 26.7 and 25.2 minutes and 174
+and 159 CPU-minutes, so the CPU time of one run varies by about a fifth on
+this machine under an eight-way load, and the project's aim of 150
+CPU-minutes is not held with margin.
 
 "Extracted core" means the mixer core extracted from its layout
 (capacitance only) with the other blocks on their schematics, "schematic"
