@@ -383,10 +383,8 @@ def baseband_deck(header, netlist, vdd, codes, termination, noise_codes=(), offs
         # output noise densities at the mixer's termination, then with every node shorted and open
         outputs = [("ni", "v(ip, in)"), ("nq", "v(qp, qn)")]
         for kind in TERMINATIONS:
-            if kind == "short":
-                lines += alter_terminations([SHORT_OHM] * 8)
-            elif kind == "open":
-                lines += alter_terminations([OPEN_OHM] * 8)
+            if kind != "mixer":
+                lines += alter_terminations(termination_resistances(termination, kind))
             outputs += [(f"nd{path}_{kind}", f"v(xbase.d{path}p, xbase.d{path}n)") for path in range(4)]
             for key, output in outputs:
                 name = f"{tag}_{key}"

@@ -248,7 +248,7 @@ def main():
         rf_tones = ([3 * FS_HZ + offset for offset in OFFSETS_3FS]
                     + [5 * FS_HZ + OFFSET_H5, FS_HZ + OFFSET_FS])
         trimmed = Run("trimmed", code, rf_tones, WINDOW_S)
-        started = [(trimmed, *start(trimmed, base, vdd, header, netlist))]
+        process, folder, saved = start(trimmed, base, vdd, header, netlist)
 
         # the model at this corner and code, from its own block benches; a
         # failure stops the transient run rather than leave it running
@@ -256,10 +256,9 @@ def main():
             _, estimate, *_ = model_bench.estimate(base / "model", header, netlist, vdd, temp_c,
                                                    code=code)
         except BaseException:
-            for _, process, _, _ in started:
-                process.kill()
+            process.kill()
             raise
-        (data,) = [finish(run, process, folder, saved) for run, process, folder, saved in started]
+        data = finish(trimmed, process, folder, saved)
 
         voltages, currents = port_phasors(data, trimmed, rf_tones)
         offsets = list(OFFSETS_3FS) + [OFFSET_H5, OFFSET_FS]
