@@ -9,7 +9,7 @@
 * NBIAS and VCM come from the bias block, so RB and gain carry the
 * reference current of each corner (about 7 uA at ss_n40C_1v62).
 VDD   vdd   0     {vdd}
-XBIAS pbias gbias nbias vcm vdd 0 bias
+XBIAS pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias
 
 VT0   trim0 0     0
 VT1   trim1 0     0
@@ -38,7 +38,7 @@ VIN   bbn   inn   0
 * Amplifier and load
 * --------------------------------------------------------------------------
 
-XDUT  inp inn outp outn trim0 trim1 trim2 vcm nbias vdd 0 bblna
+XDUT  inp inn outp outn trim0 trim1 trim2 vcm nbias 0 vdd 0 vdd vdd 0 bblna
 
 * gm-cell inputs and probes
 CLP   outp  0     0.35p

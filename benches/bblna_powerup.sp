@@ -4,7 +4,7 @@
 
 * ---- supply ramp and code 4 ----
 VDD   vdd   0     pwl(0 0 20u {vdd})
-XBIAS pbias gbias nbias vcm vdd 0 bias
+XBIAS pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias
 VT0   trim0 0     0
 VT1   trim1 0     0
 VT2   trim2 vdd   0
@@ -15,7 +15,7 @@ XCHP  bbp   0     sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 XCHN  bbn   0     sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 
 * ---- amplifier and gm-cell load ----
-XDUT  bbp bbn outp outn trim0 trim1 trim2 vcm nbias vdd 0 bblna
+XDUT  bbp bbn outp outn trim0 trim1 trim2 vcm nbias 0 vdd 0 vdd vdd 0 bblna
 CLP   outp  0     0.35p
 CLN   outn  0     0.35p
 

@@ -4,7 +4,7 @@
 
 * ---- supplies and references ----
 VDD   vdd   0     {vdd}
-XBIAS pbias gbias nbias vcm vdd 0 bias
+XBIAS pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias
 
 * code 4
 VT0   trim0 0     0
@@ -23,7 +23,7 @@ VIP   bbp   inp   0
 VIN   bbn   inn   0
 
 * ---- amplifier and load ----
-XDUT  inp inn outp outn trim0 trim1 trim2 vcm nbias vdd 0 bblna
+XDUT  inp inn outp outn trim0 trim1 trim2 vcm nbias 0 vdd 0 vdd vdd 0 bblna
 CLP   outp  0     0.35p
 CLN   outn  0     0.35p
 

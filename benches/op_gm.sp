@@ -4,7 +4,7 @@
 
 * ---- supply and bias ----
 vdd     vdd 0 {vdd}
-xbias   pbias gbias nbias vcm vdd 0 bias
+xbias   pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias
 
 * ---- baseband sources ----
 * 0.35 V common mode behind 1.25 kohm, the BBLNA output resistance
@@ -19,9 +19,9 @@ rsa1p   cm_in   a_d1p 1.25k
 rsa1n   cm_in   a_d1n 1.25k
 rsa3p   cm_in   a_d3p 1.25k
 rsa3n   cm_in   a_d3n 1.25k
-xa_d0   a_d0p a_d0n a_ip a_in pbias gbias vdd 0 gm_w100
-xa_d1   a_d1p a_d1n a_in a_ip pbias gbias vdd 0 gm_w071
-xa_d3   a_d3p a_d3n a_ip a_in pbias gbias vdd 0 gm_w071
+xa_d0   a_d0p a_d0n a_ip a_in pbias gbias 0 vdd 0 vdd vdd 0 gm_w100
+xa_d1   a_d1p a_d1n a_in a_ip pbias gbias 0 vdd 0 vdd vdd 0 gm_w071
+xa_d3   a_d3p a_d3n a_ip a_in pbias gbias 0 vdd 0 vdd vdd 0 gm_w071
 xa_load a_ip a_in a_qp a_qn vdd 0 iq_load
 
 * ---- next stage ----

@@ -16,7 +16,7 @@ RCLKP    clkp_src  CLKP  50
 RCLKN    clkn_src  CLKN  50
 
 * ---- blocks ----
-Xclk     CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 vdd_clk 0 clkgen
+Xclk     CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 fclk 0 vdd_clk vdd_clk 0 clkgen
 Xcore    CK CKB W0 W1 W2 W3 W4 W5 W6 W7 RFP RFN BB0 BB1 BB2 BB3 BB4 BB5 BB6
 +        BB7 vdd_core 0 mixer_core
 

@@ -56,7 +56,7 @@ FB    vss  nb   VB   1
 * NBIAS and VCM come from the bias block, so the loops run at the
 * reference current of each corner.
 VDD   vdd   0     {vdd}
-XBIAS pbias gbias nbias vcm vdd 0 bias
+XBIAS pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias
 
 * trim pins, and the inverted bits on the copies' switch gates
 VT0   trim0 0     0
@@ -77,7 +77,7 @@ RSN   cn    inn   1.1k
 XCHP  inp   0     sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 XCHN  inn   0     sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 
-XDUT  inp inn outp outn trim0 trim1 trim2 vcm nbias vdd 0 bblna
+XDUT  inp inn outp outn trim0 trim1 trim2 vcm nbias 0 vdd 0 vdd vdd 0 bblna
 
 CLP   outp  0     0.35p
 CLN   outn  0     0.35p

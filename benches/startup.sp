@@ -8,8 +8,8 @@ vpin    vdd_pin  0 {vdd}
 vsense  dsense   0 0.8
 
 * ---- ramped and pinned copies ----
-xramp   pb_r gb_r nb_r vcm_r vdd_ramp 0 bias
-xpin    pb_p gb_p nb_p vcm_p vdd_pin  0 bias
+xramp   pb_r gb_r nb_r vcm_r 0 vdd_ramp 0 vdd_ramp vdd_ramp 0 bias
+xpin    pb_p gb_p nb_p vcm_p 0 vdd_pin 0 vdd_pin vdd_pin 0 bias
 
 * Working state for the pinned copy only. The ramped copy starts at
 * 0 V supply, where the zero-current state is the only solution.

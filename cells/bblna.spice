@@ -2,7 +2,7 @@
 * bblna.spice -- inverter baseband amplifier with CMFB and trim
 * ==========================================================================
 
-.subckt bblna INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM NBIAS VDD VSS
+.subckt bblna INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM NBIAS PD PDB FS FSB VDD VSS
 
 * --------------------------------------------------------------------------
 * Inverters

@@ -2,7 +2,7 @@
 * bias.spice -- constant-gm reference, start-up and gate biases
 * ==========================================================================
 
-.subckt bias PBIAS GBIAS NBIAS VCM VDD VSS
+.subckt bias PBIAS GBIAS NBIAS VCM PD PDB FS FSB VDD VSS
 
 * ---- beta-multiplier core ----
 * 8:1 pair in moderate inversion, 10 uA a branch at tt

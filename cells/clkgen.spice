@@ -2,7 +2,7 @@
 * clkgen.spice -- 4fs clock buffers, divide-by-four ring, window decode
 * ==========================================================================
 
-.subckt clkgen CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 VDD VSS
+.subckt clkgen CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 FCLK PD PDB VDD VSS
 
 * ---- input buffers ----
 * Two identical four-stage chains, CLKP to CK and CLKN to CKB
@@ -72,6 +72,10 @@ XMPQ1     ring1_q    ring1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  
 XMNQ1     ring1_q    ring1_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 nf=1  ad=0.217  as=0.217  pd=2.08   ps=2.08
 XMPQ2     ring2_q    ring2_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMNQ2     ring2_q    ring2_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 nf=1  ad=0.217  as=0.217  pd=2.08   ps=2.08
+
+* ---- fs count for the wake timer ----
+XMPF      FCLK       ring1_qb   VDD        VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMNF      FCLK       ring1_qb   VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ---- retiming on the opposite edge ----
 * The retiming flops sample the raw ring outputs on clkp3, half a period

@@ -2,7 +2,7 @@
 * gm_w071.spice -- AC-coupled PMOS transconductor, weight 0.707
 * ==========================================================================
 
-.subckt gm_w071 INP INN OUTP OUTN PBIAS GBIAS VDD VSS
+.subckt gm_w071 INP INN OUTP OUTN PBIAS GBIAS PD PDB FS FSB VDD VSS
 
 * The weight is 17 unit fingers against 24 in gm_w100 (0.7083), for
 * the tail and the pair alike, with the degeneration scaled by 24/17.

@@ -2,7 +2,7 @@
 * gm_w100.spice -- AC-coupled PMOS transconductor, weight 1
 * ==========================================================================
 
-.subckt gm_w100 INP INN OUTP OUTN PBIAS GBIAS VDD VSS
+.subckt gm_w100 INP INN OUTP OUTN PBIAS GBIAS PD PDB FS FSB VDD VSS
 
 * ---- tail ----
 * 24 unit fingers against 6 in the PBIAS diode, 32 uA at tt

@@ -198,7 +198,7 @@ def test_noise_codes_must_be_in_the_deck(tmp_path):
 
 def test_switch_deck_holds_every_level_at_the_bias_vcm():
     text, _, _, _ = blocks.switch_deck("header.spice", "netlist.spice", [1.8])
-    assert "Xbias pbias gbias nbias vcm vdd 0 bias" in text
+    assert "Xbias pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias" in text
     assert text.index("Xcore") < text.index("Xbias")
     assert all(f"Vbb{node} bb{node} held 0" in text for node in range(8))
 

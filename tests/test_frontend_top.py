@@ -9,7 +9,7 @@ from wakefront.waveform import WaveformError
 
 def test_every_instance_gets_its_own_supply():
     subckt, ports, instances = frontend.split_top()
-    assert len(instances) == 14
+    assert len(instances) == 15
     assert all("vdd_" + name in ports for name in instances)
     body = [line for line in subckt if line.lower().startswith("x")]
     assert all(" VDD " not in f" {line} " for line in body)

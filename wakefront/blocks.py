@@ -88,6 +88,10 @@ TWO_TONE_WINDOW = 256 * PERIOD_S
 TWO_TONE_STEP_S = 1e-9
 
 
+# The baseband deck runs powered up, so the wake timer's nets are tied.
+POWERED_UP = {"pd": "VSS", "fs": "VSS", "pdb": "VDD", "fsb": "VDD"}
+
+
 class NotWorking(WaveformError):
     """The deck converged, but a loop sits outside its working state."""
 
@@ -119,8 +123,8 @@ def baseband_subckt():
         tokens = line.split()
         if tokens and tokens[0].lower() == ".ends":
             break
-        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() not in ("clkgen", "mixer_core"):
-            body.append(line)
+        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() not in ("clkgen", "mixer_core", "wake_timer"):
+            body.append(" ".join(POWERED_UP.get(token, token) for token in tokens))
     kinds = [line.split()[-1].lower() for line in body]
     for kind, count in (("bblna", 4), ("gm_w100", 2), ("gm_w071", 4), ("iq_load", 1), ("bias", 1)):
         if kinds.count(kind) != count:
@@ -562,7 +566,7 @@ def switch_deck(header, netlist, supplies, loose=()):
     nodes = " ".join(f"bb{node}" for node in range(8))
     lines.append(f"Xcore ck ckb {windows} rfp rfn {nodes} vdd 0 mixer_core")
     # after the core, so that the core's switches keep their mismatch draws
-    lines.append("Xbias pbias gbias nbias vcm vdd 0 bias")
+    lines.append("Xbias pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias")
     guesses = {"xbias.pgate": "{vdd-1.2}", "xbias.ngate": "0.72", "xbias.xstart": "0.03",
                "xbias.vref": "0.71", "pbias": "{vdd-1.2}", "gbias": "0.15", "nbias": "0.76",
                "vcm": "0.35"}

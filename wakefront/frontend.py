@@ -151,7 +151,7 @@ def write_deck(run, folder, vdd, header, netlist):
 
     connections = {"RFP": "rfp", "RFN": "rfn", "CLKP": "clkp", "CLKN": "clkn",
                    "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn",
-                   "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2", "VSS": "0"}
+                   "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2", "PD": "0", "VSS": "0"}
     nodes = []
     for port in ports:
         if port.startswith("vdd_"):

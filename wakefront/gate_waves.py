@@ -47,7 +47,7 @@ def gate_deck(header, netlist, vdd):
         "RCLKN    clkn_src  CLKN  50",
         "",
         "* blocks",
-        f"Xclk     CLKP CLKN CK CKB {windows} vdd_clk 0 clkgen",
+        f"Xclk     CLKP CLKN CK CKB {windows} fclk 0 vdd_clk vdd_clk 0 clkgen",
         f"Xcore    CK CKB {windows} RFP RFN {nodes} vdd_core 0 mixer_core",
         "",
         "* RF terminations",
