@@ -53,8 +53,10 @@ CLN   outn  0     0.35p
 .nodeset v(xbias.pgate)={vdd-1.2} v(xbias.ngate)=0.72 v(xbias.xstart)=0.03
 .nodeset v(pbias)={vdd-1.2} v(gbias)=0.15 v(nbias)=0.76 v(vcm)=0.35 v(xbias.vref)=0.71
 .nodeset v(cp)=0.35 v(cn)=0.35 v(bbp)=0.35 v(bbn)=0.35 v(inp)=0.35 v(inn)=0.35
-.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.sense)=0.35 v(xdut.tail)=0.54
-.nodeset v(xdut.vp)={vdd-0.86} v(xdut.sa)={vdd-0.66} v(xdut.sb)={vdd-0.66} v(xdut.eb)={vdd-1.04}
+.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.sense)=0.35 v(xdut.refsource)=0.35 v(xdut.tail)=0.35
+.nodeset v(xdut.vp)={vdd-0.95} v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.eb)={vdd-1.0}
+.nodeset v(xdut.shiftbias)={vdd-1.15} v(xdut.sensehi)=1.0 v(xdut.refhi)=1.0 v(xdut.sinkgate)=0.75
+.nodeset v(xdut.gnp)=0.76 v(xdut.gnn)=0.76 v(xdut.nbl)=0.76
 .options gminsteps=0 srcsteps=0
 
 * --------------------------------------------------------------------------

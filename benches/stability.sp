@@ -115,9 +115,15 @@ ICS   0     xs    dc 0 ac 0
 .nodeset v(xbias.pgate)={vdd-1.2} v(xbias.ngate)=0.72 v(xbias.xstart)=0.03
 .nodeset v(pbias)={vdd-1.2} v(gbias)=0.15 v(nbias)=0.76 v(vcm)=0.35 v(xbias.vref)=0.71
 .nodeset v(cp)=0.35 v(cn)=0.35 v(inp)=0.35 v(inn)=0.35 v(xp)=0.35 v(xn)=0.35 v(xs)=0.35
-.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.sense)=0.35 v(xdut.tail)=0.54
-.nodeset v(xdut.vp)={vdd-0.86} v(xdut.sa)={vdd-0.66} v(xdut.sb)={vdd-0.66} v(xdut.eb)={vdd-1.04}
-.options gminsteps=0 srcsteps=0
+.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.sense)=0.35 v(xdut.refsource)=0.35 v(xdut.tail)=0.35
+.nodeset v(xdut.vp)={vdd-0.95} v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.eb)={vdd-1.0}
+.nodeset v(xdut.shiftbias)={vdd-1.15} v(xdut.sensehi)=1.0 v(xdut.refhi)=1.0 v(xdut.sinkgate)=0.75
+.nodeset v(xdut.gnp)=0.76 v(xdut.gnn)=0.76 v(xdut.nbl)=0.76
+.nodeset v(xdut.fp1)=0.35 v(xdut.fp2)=0.35 v(xdut.fp3)=0.35 v(xdut.fn1)=0.35 v(xdut.fn2)=0.35 v(xdut.fn3)=0.35
+* resistor copies, whose middle nodes otherwise stall direct iteration at some codes
+.nodeset v(xrfp.f1)=0.35 v(xrfp.f2)=0.35 v(xrfp.f3)=0.35 v(xrfn.f1)=0.35 v(xrfn.f2)=0.35 v(xrfn.f3)=0.35
+.nodeset v(xkfp.xc.f1)=0.35 v(xkfp.xc.f2)=0.35 v(xkfp.xc.f3)=0.35 v(xkfn.xc.f1)=0.35 v(xkfn.xc.f2)=0.35 v(xkfn.xc.f3)=0.35
+.options gminsteps=0 srcsteps=0 itl1=500
 
 * --------------------------------------------------------------------------
 * Analyses
@@ -127,15 +133,17 @@ ICS   0     xs    dc 0 ac 0
 optran 1 0 0 0 1u 0
 let dm_margin = 1000
 let cm_margin = 1000
+let cm_cross_min = 1e12
 op
 let vsup  = v(vdd)
 let outcm = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 set supply = "$&vsup"
 echo "outcm_error_mv = $&outcm"
 
-* Gmin stepping is allowed after the first point: the code changes alone
-* defeat direct iteration, and the bias state is already known.
-option gminsteps=10
+* Gmin and source stepping are allowed after the first point: the code
+* changes alone defeat direct iteration. Every later point is held to the
+* bias block's working state and to VCM before its loops are read.
+option gminsteps=10 srcsteps=10
 
 * Mixer switches closed (1.1 kohm source), then open (CH alone). The CM
 * loop gain at 1 kHz is kept from the open pass only, because the source's
@@ -163,13 +171,15 @@ foreach source 1.1k 1g
     let level = (1 - bit2) * $supply
     alter vc2 = $&level
 
-    * Gmin stepping can also reach a state with the outputs near VDD, so
-    * each code's point is held to VCM before its loops are read.
     op
     let outcm = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
     if abs(outcm) > 100
       echo "code $code, source $source: output common mode $&outcm mV off VCM"
       print output_common_mode_fault
+    end
+    if v(nbias) < 0.5
+      echo "code $code, source $source: bias block off"
+      print bias_fault
     end
     destroy $curplot
 
@@ -183,7 +193,6 @@ foreach source 1.1k 1g
     alter idp acmag =  1
     alter idn acmag = -1
     ac dec 20 10 10g
-    set second = $curplot
     alter idp acmag =  0
     alter idn acmag =  0
     let loop  = 1/(1/(2*({$first}.i(vdp)*v(xp)-{$first}.v(xp)*i(vdp))+{$first}.v(xp)+i(vdp))-1)
@@ -209,14 +218,17 @@ foreach source 1.1k 1g
     let phase = 180*ph(loop)/pi
     let gain_db = db(loop)
     meas ac cm_phase find phase when gain=1 fall=last
+    meas ac cm_cross when gain=1 fall=last
     meas ac cm_low_db find gain_db at=1k
     let margin = 180 + cm_phase
     if margin > 180
       let margin = margin - 360
     end
+    let cross = cm_cross / 1e6
     set cm_value = "$&margin"
     set cm_low = "$&cm_low_db"
-    echo "code $code, source $source: dm $dm_value deg, cm $cm_value deg, cm loop $cm_low dB"
+    set cm_cross_value = "$&cross"
+    echo "code $code, source $source: dm $dm_value deg, cm $cm_value deg, cm crossover $cm_cross_value MHz, cm loop $cm_low dB"
 
     * worst case kept in the constant plot, which outlives the others
     setplot const
@@ -227,6 +239,9 @@ foreach source 1.1k 1g
     if $cm_value < cm_margin
       let cm_margin = $cm_value
     end
+    if $cm_cross_value < cm_cross_min
+      let cm_cross_min = $cm_cross_value
+    end
     if $cm_low < cm_gain_min
       let cm_gain_min = $cm_low
     end
@@ -235,6 +250,7 @@ end
 
 echo "dm_phase_margin_deg = $&dm_margin"
 echo "cm_phase_margin_deg = $&cm_margin"
+echo "cm_crossover_mhz = $&cm_cross_min"
 echo "cm_loop_gain_db = $&cm_gain_min"
 .endc
 

@@ -71,29 +71,102 @@ XTN2  sw2  TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd
 XRCP  OUTP sense VSS sky130_fd_pr__res_high_po W=1 L=57
 XRCN  OUTN sense VSS sky130_fd_pr__res_high_po W=1 L=57
 
-* The sense and reference devices run in weak inversion at 0.35 V, so the
-* first stage compares currents of a few nA to a few tens of nA.
-XMS   sa   sense VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=2.9 as=2.9 pd=22 ps=22
-XMR   sb   VCM   VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=2.9 as=2.9 pd=22 ps=22
-XMSA  sa   sa    VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8  as=5.8  pd=46 ps=46
-XMSB  sb   sb    VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8  as=5.8  pd=46 ps=46
+* level shifter bias, 5 uA
+XMBN  shiftbias nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP  shiftbias shiftbias VDD       VDD sky130_fd_pr__pfet_01v8 L=2   W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
-* error pair on the translated levels
-XMEA  VDD  sa    tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8  as=5.8  pd=46 ps=46
-XMEB  eb   sb    tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8  as=5.8  pd=46 ps=46
-* 0.8 um: 3.5 uA tail
-XMET  tail nbl   VSS  VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.8 ad=0.23 as=0.23 pd=2.18 ps=2.18
-XMEC  eb   eb    VDD  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMED  vp   eb    VDD  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Diode level shifters at 1.25 uA lift the sense node and VCM by one NMOS
+* gate voltage, so the error pair runs at a defined current. The shifter
+* on VCM returns its current through XMNR, a copy of XMPR's current, to
+* load the bias block's divider with no net current. The copy is a plain
+* mirror, because a cascode biased from refhi held VCM at VSS whenever VCM
+* started low.
+XMPS  sensehi   shiftbias VDD       VDD sky130_fd_pr__pfet_01v8 L=2   W=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS  sensehi   sensehi   sense     VSS sky130_fd_pr__nfet_01v8 L=1   W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+XMPR  refhi     shiftbias VDD       VDD sky130_fd_pr__pfet_01v8 L=2   W=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLR  refhi     refhi     refsource VSS sky130_fd_pr__nfet_01v8 L=1   W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+XMPC  sinkgate  shiftbias VDD       VDD sky130_fd_pr__pfet_01v8 L=2   W=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC  sinkgate  sinkgate  VSS       VSS sky130_fd_pr__nfet_01v8 L=4   W=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR  VCM       sinkgate  VSS       VSS sky130_fd_pr__nfet_01v8 L=4   W=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS gate bias, 1:52 replica of each inverter PMOS
-XMPD  vp   vp    VDD  VDD sky130_fd_pr__pfet_01v8 L=0.25 W=7.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-* 1 um: 5 uA, the replica current plus the nominal correction
-XMPB  vp   nbl   VSS  VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the sense network's 10 kohm, so that both shifters see the same drop
+XRRA  refsource VCM       VSS sky130_fd_pr__res_high_po W=1 L=57
+XRRB  refsource VCM       VSS sky130_fd_pr__res_high_po W=1 L=57
+
+* error pair, 5 uA tail, pushing and pulling vp
+XMEA  eb        sensehi   tail      VSS sky130_fd_pr__nfet_01v8 L=1   W=8  nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+XMEB  vp        refhi     tail      VSS sky130_fd_pr__nfet_01v8 L=1   W=8  nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+XMET  tail      nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEC  eb        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+XMED  vp        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+
+* PMOS gate bias, 1:65 replica of each inverter PMOS at 2.5 uA
+XMPD  vp        vp        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=3.6 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XMPB  vp        nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=1   W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * The CMFB mirrors reach NBIAS through a resistor as well, so that every
 * BBLNA loads the bias block only through high-value poly.
 XRNB  nbl  NBIAS VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCNB  nbl  VSS   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* --------------------------------------------------------------------------
+* Power-down
+* --------------------------------------------------------------------------
+
+* inputs clamped, so the outputs rest at VSS through RF
+XKIP  INP       PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKIN  INN       PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gates and CMFB nodes held at the rail that turns their devices off
+XKGNP gnp       PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKGNN gnn       PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKNBL nbl       PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKSH  sensehi   PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKRH  refhi     PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKSG  sinkgate  PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKTL  tail      PD        VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKGPP gpp       PDB       VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKGPN gpn       PDB       VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKVP  vp        PDB       VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKEB  eb        PDB       VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XKSB  shiftbias PDB       VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* --------------------------------------------------------------------------
+* Fast settle
+* --------------------------------------------------------------------------
+
+* settle = FS and not PD, so that no bypass fights a power-down clamp
+XLP1  settleb   FS        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2  settleb   PDB       VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN1  settleb   FS        stack     VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLN2  stack     PDB       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLP3  settle    settleb   VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN3  settle    settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Tail boost. Nine more tail fingers slew vp and the PMOS gates, with
+* their coupling capacitors, down from VDD and raise the loop's gain while
+* the gate resistors are bypassed. The pair pushes and pulls vp alike, so
+* the settled state is the one the loop holds after the window.
+XFNS  boostn    settle    nbl       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNO  boostn    settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XFET  tail      boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9   nf=9 ad=1.31 as=1.45 pd=11.6 ps=13.1
+
+* Local NMOS gate level at the NBIAS diode's density and 25 uA, so that the
+* inverter gates do not draw their charge from the bias block.
+XFPN  nfast     boostf    VDD       VDD sky130_fd_pr__pfet_01v8 L=1    W=40  nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.3
+XFPF  boostf    settle    shiftbias VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFPS  boostf    settleb   shiftbias VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFPP  boostf    settle    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XFND  nfast     nfast     VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=5   ad=1.45 as=1.45 pd=10.6 ps=10.6
+XFNR  nfast     settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* resistor bypasses
+XBNP  gnp       settle    nfast     VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBNN  gnn       settle    nfast     VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBPP  gpp       settle    vp        VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBPPP gpp       settleb   vp        VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBPN  gpn       settle    vp        VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBPNP gpn       settleb   vp        VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBNB  nbl       settle    NBIAS     VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bblna
