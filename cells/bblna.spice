@@ -93,15 +93,15 @@ XMNR  VCM       sinkgate  VSS       VSS sky130_fd_pr__nfet_01v8 L=4   W=2  ad=0.
 XRRA  refsource VCM       VSS sky130_fd_pr__res_high_po W=1 L=57
 XRRB  refsource VCM       VSS sky130_fd_pr__res_high_po W=1 L=57
 
-* error pair, 5 uA tail, pushing and pulling vp
+* error pair, 10 uA tail, pushing and pulling vp
 XMEA  eb        sensehi   tail      VSS sky130_fd_pr__nfet_01v8 L=1   W=8  nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 XMEB  vp        refhi     tail      VSS sky130_fd_pr__nfet_01v8 L=1   W=8  nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-XMET  tail      nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMET  tail      nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XMEC  eb        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 XMED  vp        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
 * PMOS gate bias, 1:65 replica of each inverter PMOS at 2.5 uA
-XMPD  vp        vp        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=3.6 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XMPD  vp        vp        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB  vp        nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=1   W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * The CMFB mirrors reach NBIAS through a resistor as well, so that every
