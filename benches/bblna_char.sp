@@ -57,7 +57,8 @@ CLN   outn  0     0.35p
 .nodeset v(xdut.vp)={vdd-0.95} v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.eb)={vdd-1.0}
 .nodeset v(xdut.shiftbias)={vdd-1.15} v(xdut.sensehi)=1.0 v(xdut.refhi)=1.0 v(xdut.sinkgate)=0.75
 .nodeset v(xdut.gnp)=0.76 v(xdut.gnn)=0.76 v(xdut.nbl)=0.76
-.options gminsteps=0 srcsteps=0
+.nodeset v(xdut.fp1)=0.35 v(xdut.fp2)=0.35 v(xdut.fp3)=0.35 v(xdut.fn1)=0.35 v(xdut.fn2)=0.35 v(xdut.fn3)=0.35
+.options gminsteps=0 srcsteps=0 itl1=500
 
 * --------------------------------------------------------------------------
 * Analyses
@@ -94,10 +95,10 @@ echo "rb_ohm = $&rb"
 echo "bw_mhz = $&bw"
 echo "fl_khz = $&lowf"
 
-* Every code at the wanted offset. Gmin stepping is allowed from here
-* on, since the code changes alone defeat direct iteration, and the
-* supply current of each code shows that the bias block kept its state.
-option gminsteps=10
+* Every code at the wanted offset. Gmin and source stepping are allowed
+* from here on, since the code changes alone defeat direct iteration, and
+* the supply current of each code shows that the bias block kept its state.
+option gminsteps=10 srcsteps=10
 foreach code 0 1 2 3 4 5 6 7
   let c     = $code
   let bit2  = floor(c / 4)

@@ -36,7 +36,8 @@ CLN   outn  0     0.35p
 .nodeset v(xdut.vp)={vdd-0.95} v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.eb)={vdd-1.0}
 .nodeset v(xdut.shiftbias)={vdd-1.15} v(xdut.sensehi)=1.0 v(xdut.refhi)=1.0 v(xdut.sinkgate)=0.75
 .nodeset v(xdut.gnp)=0.76 v(xdut.gnn)=0.76 v(xdut.nbl)=0.76
-.options gminsteps=0 srcsteps=0
+.nodeset v(xdut.fp1)=0.35 v(xdut.fp2)=0.35 v(xdut.fp3)=0.35 v(xdut.fn1)=0.35 v(xdut.fn2)=0.35 v(xdut.fn3)=0.35
+.options gminsteps=0 srcsteps=0 itl1=500
 
 .control
 * direct iteration on, no gmin or source steps, no transient op

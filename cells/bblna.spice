@@ -143,13 +143,20 @@ XLN2  stack     PDB       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=
 XLP3  settle    settleb   VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN3  settle    settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Tail boost. Nine more tail fingers slew vp and the PMOS gates, with
-* their coupling capacitors, down from VDD and raise the loop's gain while
-* the gate resistors are bypassed. The pair pushes and pulls vp alike, so
-* the settled state is the one the loop holds after the window.
+* Window boost. Four more copies of the tail, of XMPB and of the replica
+* slew vp and the PMOS gates, with their coupling capacitors, down from VDD
+* while the gate resistors are bypassed. The boosted loop is a scaled copy
+* of the normal one, so vp and the outputs sit where they will stay once
+* the window closes. The copies' gates are switched, not their drains, so
+* that no node floats while they are off.
 XFNS  boostn    settle    nbl       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFNO  boostn    settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XFET  tail      boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=9   nf=9 ad=1.31 as=1.45 pd=11.6 ps=13.1
+XFET  tail      boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=8   nf=8 ad=1.16 as=1.31 pd=10.3 ps=11.6
+XFNB  vp        boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=1    W=2   nf=4 ad=0.29 as=0.44 pd=3.16 ps=4.74
+XFPG  boostp    settle    vp        VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFPT  boostp    settleb   vp        VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFPO  boostp    settle    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XFPD  vp        boostp    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=16  nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
 * Local NMOS gate level at the NBIAS diode's density and 25 uA, so that the
 * inverter gates do not draw their charge from the bias block.
