@@ -27,9 +27,9 @@ xnb_src    NBIAS pgate VDD   VDD sky130_fd_pr__pfet_01v8 w=16   l=1   nf=4 ad=2.
 xnb_diode  NBIAS NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- PBIAS for gm-cell tails ----
-* 8 uA into six 1 um fingers, the unit finger of every tail
+* 8 uA into six 2 x 2 um fingers, the unit finger of every tail
 xpb_sink   PBIAS ngate VSS   VSS sky130_fd_pr__nfet_01v8 w=3.2  l=1   nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-xpb_diode  PBIAS PBIAS VDD   VDD sky130_fd_pr__pfet_01v8 w=6    l=1   nf=6 ad=0.87 as=1.16 pd=7.70 ps=10.3
+xpb_diode  PBIAS PBIAS VDD   VDD sky130_fd_pr__pfet_01v8 w=12   l=2   nf=6 ad=1.74 as=2.32 pd=13.7 ps=18.3
 
 * ---- GBIAS ----
 * About 0.15 V, low enough that the gm-cell tails keep 0.4 V at

@@ -6,11 +6,11 @@
 
 * The weight is 17 unit fingers against 24 in gm_w100 (0.7083), for
 * the tail and the pair alike, with the degeneration scaled by 24/17.
-* Equal finger widths keep both cells in one model bin. Never build the
+* Equal finger sizes keep both cells in one model bin. Never build the
 * ratio with m, which would share one mismatch draw.
 
 * ---- tail ----
-xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=17 l=1   nf=17 ad=2.61 as=2.61 pd=23.2 ps=23.2
+xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=34 l=2   nf=17 ad=5.22 as=5.22 pd=41.2 ps=41.2
 
 * ---- input pair ----
 xin_p    OUTN   gate_p src_p src_p sky130_fd_pr__pfet_01v8 w=34 l=0.5 nf=34 ad=4.93 as=5.22 pd=43.9 ps=46.4

@@ -5,8 +5,10 @@
 .subckt gm_w100 INP INN OUTP OUTN PBIAS GBIAS PD PDB FS FSB VDD VSS
 
 * ---- tail ----
-* 24 unit fingers against 6 in the PBIAS diode, 32 uA at tt
-xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=24 l=1   nf=24 ad=3.48 as=3.77 pd=31.0 ps=33.5
+* 24 unit fingers against 6 in the PBIAS diode, 32 uA at tt. Fingers of
+* 2 x 2 um give four times the area of 1 x 1 um at the same W/L, because
+* the tail ratio sets most of the weight's mismatch.
+xtail    tail   PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=48 l=2   nf=24 ad=6.96 as=7.54 pd=55.0 ps=59.5
 
 * ---- input pair ----
 * 48 fingers put the pair near weak inversion, so 1/gm is about 4.6 kohm
