@@ -32,4 +32,12 @@ xcc_n    INN    gate_n sky130_fd_pr__cap_mim_m3_1 w=40 l=33
 xrg_p    gate_p GBIAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=1765
 xrg_n    gate_n GBIAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=1765
 
+* ---- power-down and fast settle ----
+* PBIAS at VDD turns the tail off, and the clamp holds the tail and the
+* sources at VSS so that the pair cannot conduct. While FS is high the
+* gates follow GBIAS directly instead of through the gate resistors.
+xpd_tail tail   PD     VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfs_p    gate_p FS     GBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfs_n    gate_n FS     GBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
 .ends gm_w071
