@@ -51,7 +51,7 @@ echo "inbias_pd_na = $&inb_na"
 echo "ivcm_pd_na = $&icm_na"
 print v(inp) v(inn) v(outp) v(outn) v(xdut.gnp) v(xdut.gnn) v(xdut.gpp) v(xdut.gpn)
 print v(xdut.vp) v(xdut.nbl) v(xdut.eb) v(xdut.tail) v(xdut.shiftbias) v(xdut.sensehi) v(xdut.refhi)
-print v(xdut.sinkgate) v(xdut.sense) v(xdut.refsource) v(xdut.settle) v(xdut.boostn) v(xdut.nfast) v(xdut.boostf)
+print v(xdut.sinkgate) v(xdut.sense) v(xdut.refsource) v(xdut.settle) v(xdut.boostn) v(xdut.boostf) v(xdut.diodep)
 .endc
 
 .end

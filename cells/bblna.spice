@@ -107,7 +107,7 @@ XMPB  vp        nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=1   W=0.5 ad=0
 * The CMFB mirrors reach NBIAS through a resistor as well, so that every
 * BBLNA loads the bias block only through high-value poly.
 XRNB  nbl  NBIAS VSS sky130_fd_pr__res_high_po W=0.35 L=1000
-XCNB  nbl  VSS   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCNB  nbl  VSS   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * --------------------------------------------------------------------------
 * Power-down
@@ -158,18 +158,30 @@ XFPT  boostp    settleb   vp        VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=
 XFPO  boostp    settle    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XFPD  vp        boostp    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=16  nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
-* Local NMOS gate level at the NBIAS diode's density and 25 uA, so that the
-* inverter gates do not draw their charge from the bias block.
-XFPN  nfast     boostf    VDD       VDD sky130_fd_pr__pfet_01v8 L=1    W=40  nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.3
+* Shifter bias boost, a gated copy of XMBN and XMBP at four times their
+* size, so that shiftbias is ready early and at its own level.
+XFBN  shiftbias boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=4   nf=4 ad=0.58 as=0.73 pd=5.16 ps=6.45
+XFBG  boostb    settle    shiftbias VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFBT  boostb    settleb   shiftbias VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFBO  boostb    settle    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XFBP  shiftbias boostb    VDD       VDD sky130_fd_pr__pfet_01v8 L=2    W=64  nf=16 ad=9.28 as=10.4 pd=74.3 ps=83.5
+
+* NMOS gates. An NMOS switch cannot pass the 0.79 V of NBIAS at
+* ss_n40C_1v62, so each gate gets its own diode at the NBIAS diode's
+* density and 22 uA while the window is open, switched at its source.
 XFPF  boostf    settle    shiftbias VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFPS  boostf    settleb   shiftbias VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFPP  boostf    settle    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XFND  nfast     nfast     VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=5   ad=1.45 as=1.45 pd=10.6 ps=10.6
-XFNR  nfast     settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XFPNP gnp       boostf    VDD       VDD sky130_fd_pr__pfet_01v8 L=1    W=40  nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.3
+XFNDP gnp       gnp       diodep    VSS sky130_fd_pr__nfet_01v8 L=0.5  W=5   ad=1.45 as=1.45 pd=10.6 ps=10.6
+XFNSP diodep    settle    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFPNN gnn       boostf    VDD       VDD sky130_fd_pr__pfet_01v8 L=1    W=40  nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.3
+XFNDN gnn       gnn       dioden    VSS sky130_fd_pr__nfet_01v8 L=0.5  W=5   ad=1.45 as=1.45 pd=10.6 ps=10.6
+XFNSN dioden    settle    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * resistor bypasses
-XBNP  gnp       settle    nfast     VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBNN  gnn       settle    nfast     VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBFP  INP       settle    OUTP      VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBFN  INN       settle    OUTN      VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBPP  gpp       settle    vp        VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBPPP gpp       settleb   vp        VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBPN  gpn       settle    vp        VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
