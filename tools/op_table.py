@@ -45,8 +45,10 @@ INTENT = {
         (r"xs[pn]\d", "switch", "trim switch"),
         (r"xt[pn]\d", "switch", "trim bit inverter"),
         (r"xmp[pn]|xmpd", "moderate", "inverter PMOS and its replica, sized for gm/Id"),
-        (r"xms|xmr|xmsa|xmsb|xmea|xmeb|xmec|xmed", "weak",
-         "CMFB sense, translation and error pair, at nA to a few uA"),
+        (r"xmls|xmlr|xmea|xmeb|xmec|xmed", "weak",
+         "CMFB level shifters, error pair and its mirror, at 1 to 5 uA"),
+        (r"xk\w+|xf\w+|xb\w+", "off", "power-down clamps and fast-settle devices, open in operation"),
+        (r"xl[pn]\d", "switch", "fast-settle gate logic"),
     ),
     "bias": (
         (r"xcore_nk", "moderate", "eight-unit device of the constant-gm core"),
@@ -66,7 +68,7 @@ LEFT_OUT = {
 
 # ---------------------------------------------------------------- headroom budget
 CURRENT_SOURCES = {
-    "bblna": r"xmet|xmpb",
+    "bblna": r"xmet|xmpb|xmbn|xmps|xmpr|xmpc|xmnr",
     "bias": r"xcore_pm|xnb_src|xpb_sink|xgb_src|xcm_src",
     "gm_w100": r"xtail",
     "gm_w071": r"xtail",

@@ -58,10 +58,11 @@ TERMINATIONS    = ("mixer", "short", "open")
 # one from rounding alone, when one device's noise sets both sources.
 CORRELATION_TOLERANCE = 1e-3
 OUTPUT_LOAD_F   = 0.5e-12
-# A BBLNA node this far off VCM voids the code, because a latched loop sits
-# near a rail. Mismatch alone moved one output pair 160 mV below VCM at
-# ss_n40C_1v62, so the bench prints the largest offset of each run.
-NODE_LIMIT_V    = 0.25
+# A BBLNA node this far off VCM voids the code. The limit follows the
+# headroom budget rather than the worst sample: 0.1 V off VCM costs the
+# switch about a quarter of its gate drive or the BBLNA NMOS most of its
+# drain margin at ss_n40C_1v62.
+NODE_LIMIT_V    = 0.1
 
 # switch deck
 CLOCK_EDGE_S    = 40e-12
@@ -318,10 +319,16 @@ def nodesets():
         amplifier = f"{base}.xbb{path}"
         guesses.update({
             f"{base}.d{path}p": "0.35", f"{base}.d{path}n": "0.35",
-            f"{amplifier}.sense": "0.35", f"{amplifier}.tail": "0.54",
-            f"{amplifier}.vp": "{vdd-0.86}", f"{amplifier}.sa": "{vdd-0.66}",
-            f"{amplifier}.sb": "{vdd-0.66}", f"{amplifier}.eb": "{vdd-1.04}",
+            f"{amplifier}.sense": "0.35", f"{amplifier}.refsource": "0.35",
+            f"{amplifier}.tail": "0.35", f"{amplifier}.vp": "{vdd-0.95}",
+            f"{amplifier}.gpp": "{vdd-0.95}", f"{amplifier}.gpn": "{vdd-0.95}",
+            f"{amplifier}.eb": "{vdd-1.0}", f"{amplifier}.shiftbias": "{vdd-1.15}",
+            f"{amplifier}.sensehi": "1.0", f"{amplifier}.refhi": "1.0",
+            f"{amplifier}.sinkgate": "0.75", f"{amplifier}.nbl": "0.76",
+            f"{amplifier}.gnp": "0.76", f"{amplifier}.gnn": "0.76",
         })
+        for node in ("fp1", "fp2", "fp3", "fn1", "fn2", "fn3"):
+            guesses[f"{amplifier}.{node}"] = "0.35"
     for cell in ("xgi0", "xgi1", "xgi3", "xgq2", "xgq1", "xgq3"):
         guesses[f"{base}.{cell}.tail"] = "1.2"
     items = [f"v({node})={value}" for node, value in guesses.items()]
