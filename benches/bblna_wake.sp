@@ -64,6 +64,9 @@ set final = $curplot
 let idd_on = -i(vdd) * 1e6
 echo "idd_on_ua = $&idd_on"
 tran 2n 8u 0 2n
+meas tran idd_window avg i(vdd) from=2.2u to=2.6u
+let window_ua = -idd_window * 1e6
+echo "idd_window_ua = $&window_ua"
 
 * last time each node was more than 20 mV from its working value
 let worst = 0

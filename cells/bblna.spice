@@ -100,7 +100,7 @@ XMET  tail      nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2  nf=2 
 XMEC  eb        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 XMED  vp        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
-* PMOS gate bias, 1:65 replica of each inverter PMOS at 2.5 uA
+* PMOS gate bias, 1:98 replica of each inverter PMOS at about 1.3 uA
 XMPD  vp        vp        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB  vp        nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=1   W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

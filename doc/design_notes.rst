@@ -981,3 +981,176 @@ which took the noise figure at ss_085C_1v62 to 10.13 dB. The kept design
 reads −17.9 dBm at its worst corner. The load's noise referred to the
 gm-cell input limits the degeneration, so a further step needs a
 lower-noise gm stage or less BBLNA swing at the same gain.
+
+6.1 Common-mode loop
+--------------------
+
+The BBLNA common-mode loop senses the output common mode on node ``sense``
+through the two 20 kΩ resistors and compares it with VCM at a defined
+current. Two NMOS diodes at 1.25 µA (XMLS, XMLR) lift the sense node and VCM
+by one gate voltage, to about 1.0 V, from PMOS sources biased at 5 µA from
+``nbl``. The error pair (XMEA, XMEB) takes a 10 µA tail on these levels and
+drives vp both ways: XMEB pulls vp directly and XMEA pushes it through the
+mirror XMEC and XMED. vp carries a 1:98 replica of the inverter PMOS
+(XMPD) and a fixed sink (XMPB), and reaches the PMOS gates through RPP and
+RPN as before. No PMOS gate sits on a 0.35 V net and no NMOS pair is
+stacked on VCM. The tail keeps 0.27 V of drain-source voltage at
+ss_085C_1v62 and 0.29 V at ss_n40C_1v62.
+
+The VCM shifter's current is returned to VSS by XMNR, a mirror copy of the
+same PMOS current, so that the divider of the bias block carries no net
+current by design. The residual of 12 to 22 nA per BBLNA comes from the
+drain voltages of the copy and raises VCM by about 1 mV per BBLNA. A
+10 kΩ copy of the sense network (XRRA, XRRB) in the reference path cancels
+the 12.5 mV that the sense shifter's current drops across the sense
+resistors. The loop adds 7.1 to 8.3 µA per BBLNA to the supply current, or
+about 57 µW at tt for four.
+
+The stability bench gives the loops below, the worst over the eight codes
+with the mixer side open and closed. The loop gain is read at 1 kHz with
+the mixer side open, as before. The figures before are those of the design
+review (R17) and of the CI run of commit 0872082.
+
+==============  ===============  ===============  ==================  ================
+Corner          DM margin, deg   CM margin, deg   CM crossover, kHz   CM loop gain, dB
+==============  ===============  ===============  ==================  ================
+tt_027C_1v80    71.2 (71.1)      89.5 (92.0)      71 (11)             35.6
+ss_n40C_1v62    69.9 (70.1)      89.6 (51.3)      46 (4.8)            32.6
+ss_085C_1v62    72.0 (72.2)      89.7 (95.0)      51                  33.1
+ff_n40C_1v98    70.3 (70.1)      89.4 (67.7)      107                 38.4
+==============  ===============  ===============  ==================  ================
+
+The bench ``cm_hold`` holds the bias block and four BBLNAs, each input on a
+7.9 pF MIM capacitor with no DC path, and reads every output against VCM at
+every code. The table below gives the worst of 30 mismatch samples. The
+offset of an output holds the differential offset, which no loop corrects,
+beside the common-mode error.
+
+==============  =====================  =========================
+Corner          Largest offset, mV     Largest CM error, mV
+==============  =====================  =========================
+tt_027C_1v80    32.8                   17.1
+ss_n40C_1v62    34.4                   13.2
+ff_n40C_1v98    38.1                   22.6
+==============  =====================  =========================
+
+The amplifier keeps its gain and input resistance, as the table below from
+``bblna_char`` shows (before and after). RB moves by at most 1.1 % and the
+gain by at most 0.11 dB at any code, and the bandwidth and low corner by
+less than 1 %.
+
+==============  ===============  ===============  ===============  ===================  ===================  ===================
+Corner          RB code 0, Ω     RB code 4, Ω     RB code 7, Ω     Gain code 0, dB      Gain code 4, dB      Gain code 7, dB
+==============  ===============  ===============  ===============  ===================  ===================  ===================
+tt_027C_1v80    283.6 / 285.1    421.3 / 424.1    524.4 / 528.2    13.56 / 13.49        21.52 / 21.46        23.41 / 23.34
+ss_n40C_1v62    294.8 / 294.6    429.4 / 427.9    530.0 / 527.5    14.25 / 14.30        22.28 / 22.32        24.22 / 24.27
+ss_085C_1v62    326.7 / 326.4    491.1 / 489.0    613.1 / 609.6    14.04 / 14.07        21.63 / 21.68        23.43 / 23.49
+ff_n40C_1v98    238.1 / 240.4    352.1 / 355.9    438.0 / 442.9    13.20 / 13.09        21.43 / 21.32        23.37 / 23.26
+==============  ===============  ===============  ===============  ===================  ===================  ===================
+
+In power-down every current path of the BBLNA is cut and every node is held
+at a rail, as the table below lists. The bias block is assumed to hold
+NBIAS and VCM at VSS in power-down.
+
+=============================================  ============  ==========================================
+Node                                           State         Held by
+=============================================  ============  ==========================================
+INP, INN                                       VSS           clamps XKIP, XKIN
+OUTP, OUTN, sense                              VSS           RF and the sense resistors, from the inputs
+gnp, gnn, nbl, tail, sensehi, refhi, sinkgate  VSS           NMOS clamps on PD
+gpp, gpn, vp, eb, shiftbias                    VDD           PMOS clamps on PDB
+fast-settle gates                              off           local logic, settle is FS and not PD
+=============================================  ============  ==========================================
+
+The power-down current of one BBLNA, from an operating point in
+power-down with gmin and source stepping allowed and no transient
+operating point (bench ``bblna_pd``, code 7), is given below.
+
+==============  ============  ============
+Corner          Current, nA   Share, nA
+==============  ============  ============
+tt_027C_1v80    1.34          50
+ss_n40C_1v62    0.05
+ss_085C_1v62    3.62          150
+ff_n40C_1v98    0.36
+ff_085C_1v98    209.5         400
+==============  ============  ============
+
+Wake-up is set by a fast-settle window. While FS is high and PD is low,
+vp drives the PMOS gates through switches, each input is tied to its
+output, each NMOS gate has its own diode at the NBIAS diode's density, and
+four more copies of the tail, of XMPB and of the replica scale the whole
+loop by five, so that the gates and their coupling capacitors slew from
+the rails in about 0.5 µs and settle at the values that the loop holds
+once the window closes. The bench ``bblna_wake`` runs the bias block and
+four BBLNAs with the mixer side open, PD falling at 1 µs and FS 1.63 µs
+later, and reads the last time any BBLNA node, NBIAS or VCM is more than
+20 mV from its working value. The bench ``stability_settle`` reads the CM
+loop with the window open at codes 0, 4 and 7.
+
+==============  =================  =========================  =========================  ================
+Corner          Settled after, µs  Largest error after FS, mV  CM margin in window, deg  Crossover, MHz
+==============  =================  =========================  =========================  ================
+tt_027C_1v80    1.66               11.4                       84.0                       1.73
+ss_n40C_1v62    1.67               4.3                        82.7                       1.94
+ss_085C_1v62    1.68               18.6                       86.8                       0.87
+ff_n40C_1v98    1.66               17.1                       80.5                       3.44
+==============  =================  =========================  =========================  ================
+
+With the window open the four BBLNAs draw 0.43 to 0.76 mA more than in
+operation (0.57 mA at tt), for the 1.63 µs of the window only.
+
+The settling time ends just after FS falls at every corner, because the
+switches' charge injection moves vp and sinkgate by more than 20 mV for a
+few tens of nanoseconds. From 70 ns after FS falls every node stays within
+the error listed. The bias block runs throughout this bench, so its own
+wake-up is not included.
+
+The failures met while the loop was rebuilt are listed below with their
+causes and fixes.
+
+Outputs 12.5 mV below VCM
+    The sense shifter's 1.25 µA flows to the outputs through the sense
+    resistors and lifts ``sense`` above the output common mode. A 10 kΩ
+    copy of the sense network now carries the VCM shifter's current.
+
+VCM held at VSS
+    A cascode on the VCM return, biased from the reference shifter, turned
+    off whenever VCM started low, and the return mirror then sank all it
+    could from VCM. The return is a plain mirror of L = 4 µm.
+
+Operating points lost at some codes
+    Direct iteration stalled on the middle nodes of the stability bench's
+    resistor copies at code 2 at ff_n40C_1v98. Those nodes have guesses,
+    and later points may use source stepping, checked against the bias
+    block's working state and VCM.
+
+Comparator slew sink did not converge
+    A detector that switched a large sink onto vp while vp was high made
+    the operating point with the window open fail at ss_n40C_1v62. It was
+    replaced by the scaled copies.
+
+vp stepped 25 mV when the window closed
+    With the tail alone boosted, the window's state differed from the
+    loop's final state and the slow loop had to recover it. The tail, the
+    fixed sink and the replica are now boosted in one ratio.
+
+NMOS gates not held at ss_n40C_1v62
+    An NMOS switch with its gate at 1.62 V cannot pass the 0.79 V of NBIAS
+    at ss_n40C_1v62, so the inputs' recovery pushed gnp 50 to 130 mV high.
+    Each gate has its own diode, switched at its source.
+
+NBIAS dropped to 0.6 V when the window opened
+    The bypass of RNB charged four 0.8 pF filter capacitors from NBIAS.
+    XCNB is 0.2 pF, which moves the filter corner of ``nbl`` from 0.2 to
+    0.9 MHz on a node that carries the CMFB bias only.
+
+The common-mode crossover stays below the project's 0.3 MHz at every
+corner (46 to 107 kHz). Above about 1 kHz the inverter's own feedback
+through RF and the gate couplings holds the output common mode and divides
+the CMFB's loop gain, and the gate-bias RC of RPP adds its pole, so the
+crossover grows only with the loop gain at low frequency. Reaching
+0.3 MHz through RPP needs about 20 dB more loop gain, or a CM correction
+that reaches the outputs without the gate RC, which costs signal gain or
+noise. The wake-up does not depend on it, because the window leaves every
+node at its final value.
