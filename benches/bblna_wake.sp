@@ -97,6 +97,32 @@ let settle_us = worst * 1e6
 echo "slowest node: $worst_node"
 echo "wake_settle_us = $&settle_us"
 
+* The same inside the window, before the switches open. The error pair's
+* tail and eb are left out there, because the pair runs at five times its
+* current in the window and they sit 0.1 V off until it closes.
+let worst = 0
+foreach node
++ nbias vcm in0p in0n out0p out0n
++ xbb0.gnp xbb0.gnn xbb0.gpp xbb0.gpn xbb0.vp xbb0.nbl
++ xbb0.shiftbias xbb0.sensehi xbb0.refhi xbb0.sinkgate xbb0.sense xbb0.refsource
++ in1p in1n out1p out1n xbb1.gnp xbb1.gnn
++ xbb1.gpp xbb1.gpn xbb1.vp xbb1.nbl xbb1.shiftbias xbb1.sensehi
++ xbb1.refhi xbb1.sinkgate xbb1.sense xbb1.refsource in2p in2n
++ out2p out2n xbb2.gnp xbb2.gnn xbb2.gpp xbb2.gpn
++ xbb2.vp xbb2.nbl xbb2.shiftbias xbb2.sensehi xbb2.refhi xbb2.sinkgate
++ xbb2.sense xbb2.refsource in3p in3n out3p out3n
++ xbb3.gnp xbb3.gnn xbb3.gpp xbb3.gpn xbb3.vp xbb3.nbl
++ xbb3.shiftbias xbb3.sensehi xbb3.refhi xbb3.sinkgate xbb3.sense xbb3.refsource
+  let error = abs(v($node) - {$final}.v($node))
+  let late  = (error gt 0.02) * (time lt 2.63e-6) * time
+  let last  = vecmax(late) - 1e-6
+  if last > worst
+    let worst = last
+  end
+end
+let window_us = worst * 1e6
+echo "window_settle_us = $&window_us"
+
 * the same after the fast-settle window, which shows what FS falling moves
 let jump = 0
 foreach node

@@ -1081,30 +1081,33 @@ vp drives the PMOS gates through switches, each input is tied to its
 output, each NMOS gate has its own diode at the NBIAS diode's density, and
 four more copies of the tail, of XMPB and of the replica scale the whole
 loop by five, so that the gates and their coupling capacitors slew from
-the rails in about 0.5 µs and settle at the values that the loop holds
+the rails in 0.5 to 0.9 µs and settle at the values that the loop holds
 once the window closes. The bench ``bblna_wake`` runs the bias block and
 four BBLNAs with the mixer side open, PD falling at 1 µs and FS 1.63 µs
-later, and reads the last time any BBLNA node, NBIAS or VCM is more than
-20 mV from its working value. The bench ``stability_settle`` reads the CM
-loop with the window open at codes 0, 4 and 7.
+later, and reads, from PD falling, the last time any BBLNA node, NBIAS or
+VCM is more than 20 mV from its working value. The bench
+``stability_settle`` reads the CM loop with the window open at codes 0, 4
+and 7. The table below gives both, with the largest node error from 70 ns
+after FS falls.
 
-==============  =================  =========================  =========================  ================
-Corner          Settled after, µs  Largest error after FS, mV  CM margin in window, deg  Crossover, MHz
-==============  =================  =========================  =========================  ================
-tt_027C_1v80    1.66               11.4                       84.0                       1.73
-ss_n40C_1v62    1.67               4.3                        82.7                       1.94
-ss_085C_1v62    1.68               18.6                       86.8                       0.87
-ff_n40C_1v98    1.66               17.1                       80.5                       3.44
-==============  =================  =========================  =========================  ================
+==============  ==============  ==============  ===================  ================  ==============
+Corner          In window, µs   Overall, µs     Error after FS, mV   Margin open, deg  Crossover, MHz
+==============  ==============  ==============  ===================  ================  ==============
+tt_027C_1v80    0.93            1.66            11.4                 84.0              1.73
+ss_n40C_1v62    1.37            1.67            4.3                  82.7              1.94
+ss_085C_1v62    1.47            1.68            18.6                 86.8              0.87
+ff_n40C_1v98    0.68            1.66            17.1                 80.5              3.44
+==============  ==============  ==============  ===================  ================  ==============
 
-With the window open the four BBLNAs draw 0.43 to 0.76 mA more than in
-operation (0.57 mA at tt), for the 1.63 µs of the window only.
-
-The settling time ends just after FS falls at every corner, because the
-switches' charge injection moves vp and sinkgate by more than 20 mV for a
-few tens of nanoseconds. From 70 ns after FS falls every node stays within
-the error listed. The bias block runs throughout this bench, so its own
-wake-up is not included.
+The time in the window leaves out the error pair's tail and ``eb``, which
+sit about 0.1 V off while the pair runs at five times its current and
+return within 50 ns of FS falling. The overall time ends just after FS
+falls at every corner, because those two nodes and the switches' charge
+injection on vp and ``sinkgate`` move by more than 20 mV for a few tens of
+nanoseconds. The bias block runs throughout this bench, so its own
+wake-up is not included. With the window open the four BBLNAs draw 0.43 to
+0.76 mA more than in operation (0.57 mA at tt), for the 1.63 µs of the
+window only.
 
 The failures met while the loop was rebuilt are listed below with their
 causes and fixes.
@@ -1144,6 +1147,12 @@ NBIAS dropped to 0.6 V when the window opened
     The bypass of RNB charged four 0.8 pF filter capacitors from NBIAS.
     XCNB is 0.2 pF, which moves the filter corner of ``nbl`` from 0.2 to
     0.9 MHz on a node that carries the CMFB bias only.
+
+At the corner crossings sf_n40C_1v98 and fs_n40C_1v98, where the former
+loop left the stability bench without an operating point, the bench now
+converges and reads DM margins of 69.3° and 67.8°, CM margins of 89.4° and
+89.6°, crossovers of 104 and 84 kHz and loop gains of 38.4 and 36.4 dB.
+``bblna_char`` converges at sf_n40C_1v98 as well.
 
 The common-mode crossover stays below the project's 0.3 MHz at every
 corner (46 to 107 kHz). Above about 1 kHz the inverter's own feedback
