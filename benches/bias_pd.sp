@@ -34,8 +34,8 @@ xload   ip in qp qn vdd 0 iq_load
 * direct iteration, then gmin and source stepping, never a transient op
 optran 1 1 1 0 1u 0
 op
-let pd_current_ua = -(i(vdd) + i(vpd) + i(vfs)) * 1e6
-print pd_current_ua
+let pd_current_na = -(i(vdd) + i(vpd) + i(vfs)) * 1e9
+print pd_current_na
 print v(pbias) v(xbias.pgate) v(xbias.fgate) v(xbias.ngate) v(xbias.xstart) v(nbias) v(gbias) v(vcm) v(xbias.vref) v(xbias.vfast) v(xbias.nsrc)
 print v(xgi0.tail) v(xgi1.tail) v(xgi0.gate_p) v(xgi1.gate_n) v(ip) v(in) v(qp) v(qn)
 print i(vdd) i(vpd) i(vfs) i(vpdb) i(vfsb)

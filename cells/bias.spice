@@ -69,7 +69,8 @@ xfs_pdoff  fgate  PDB    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad
 * While FS is high each output is driven by a larger copy of its own
 * source and load as well. A copy made of the same unit devices gives the
 * same voltage, so the node keeps its value when FS falls. Every switch
-* sits at a source or in a resistor's foot, where its drop is a few mV.
+* sits at a source, in a resistor's foot or where no current flows once
+* settled, so its drop is a few mV at most.
 
 * NBIAS, four times
 xfs_nb_src   NBIAS  fgate  VDD    VDD sky130_fd_pr__pfet_01v8 w=64   l=1    nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
