@@ -981,3 +981,173 @@ which took the noise figure at ss_085C_1v62 to 10.13 dB. The kept design
 reads −17.9 dBm at its worst corner. The load's noise referred to the
 gm-cell input limits the degeneration, so a further step needs a
 lower-noise gm stage or less BBLNA swing at the same gain.
+
+6.2 Bias and gm-cells
+---------------------
+
+In power-down the bias block and the six gm-cells carry no current, and
+every node rests at a rail. PD pulls pgate to VDD and ngate to VSS, which
+stops the core and every PMOS mirror, and the start-up pull-up takes PD
+on its gate, so it is off as well. The outputs rest at the rails that
+turn their loads off. Every gm-cell tail is off through PBIAS, a clamp
+holds the tail at VSS so that the pair cannot conduct, and the gates
+follow GBIAS to VSS, so the I and Q outputs fall to 0 V on their loads.
+Nothing holds the bias through power-down. When PD falls, the start-up
+restarts the core from the zero-current state exactly as after a supply
+ramp.
+
+The power-down state of each node is given below.
+
+=============================  ======  =========================================
+Node                           State   Held by
+=============================  ======  =========================================
+pgate, fgate, PBIAS            VDD     xpd_pgate, xfs_pdoff, xpd_pbias
+ngate, xstart                  VSS     xpd_ngate, xpd_start
+NBIAS, GBIAS, VCM              VSS     xpd_nbias, xpd_gbias, xpd_vcm
+nsrc, vref, vfast, cfast       VSS     the core resistor and the VCM dividers
+gm tail, src_p, src_n          VSS     xpd_tail, and RS from the tail
+gm gate_p, gate_n              VSS     xfs_p and xfs_n to GBIAS
+IP, IN, QP, QN                 VSS     the I and Q loads
+=============================  ======  =========================================
+
+While FS is high each bias output is also driven by a copy of its own
+source and load, four times larger for NBIAS and GBIAS and three times
+for PBIAS and VCM. The copies are made of the same unit devices, so an
+output keeps its value when FS falls and its copy is cut off. The copied
+PMOS sources take their gate from pgate through fgate, which a pass
+device joins to pgate only while FS is high and which is pulled to VDD
+otherwise and in power-down. The switches of the copies sit at a source
+or at the foot of a resistor, because no switch could pass NBIAS
+(0.79 V) at ss_n40C_1v62, where an NMOS switch has 0.83 V of gate drive
+against a threshold with body effect of about 0.9 V. In the gm-cells,
+0.5 µm switches bypass the gate resistors while FS is high, so the twelve
+gates follow GBIAS, whose copy drives the 34 pF of coupling capacitors
+through about 6 kΩ. The copies draw 82 to 120 µA while FS is high and
+nothing otherwise.
+
+The gm-cell tails have four times their former area at the same W/L,
+fingers of 2 × 2 µm in place of 1 × 1 µm, and the PBIAS diode is scaled
+alike, so the tail currents are unchanged. The tail keeps 0.383 V of
+drain-source voltage at ss_n40C_1v62 against its 0.25 V budget. The
+weight's sigma over mismatch samples is given below, from gm_char on
+the cells of commit 36ead68 and on the present cells.
+
+==============  ===========  ===========  ============  ============
+Corner          30 samples,  30 samples,  300 samples,  300 samples,
+                before, %    after, %     before, %     after, %
+==============  ===========  ===========  ============  ============
+tt_027C_1v80    0.72         0.71         0.83          0.67
+ss_n40C_1v62    0.90         0.81         1.05          0.74
+ff_n40C_1v98    0.78         0.74         0.90          0.70
+==============  ===========  ===========  ============  ============
+
+The nominal gain and weight did not move, as the table below shows
+(gm_char at the four corners before and after).
+
+==============  ==================  ==================
+Corner          Gain w100, dB       Weight
+                before / after      before / after
+==============  ==================  ==================
+tt_027C_1v80    −3.409 / −3.414     0.70681 / 0.70679
+ss_n40C_1v62    −3.526 / −3.537     0.70636 / 0.70643
+ss_085C_1v62    −3.603 / −3.614     0.70593 / 0.70596
+ff_n40C_1v98    −3.114 / −3.112     0.70791 / 0.70782
+==============  ==================  ==================
+
+``signoff/gm_match.toml`` holds the weight within 0.5 % of 0.7071 at
+the four corners (row gm_weight), which the two planted gm_w071 faults
+must fail, so they no longer rerun the 30 model samples. A copied tail
+gives a weight of 0.785 to 0.793 and copied degeneration 0.848 to 0.859.
+The same file draws the model's fs rejection over 30 samples at
+ss_n40C_1v62 (row fs_rejection_mismatch_ss), and holds the power-down
+current and the wake-up of this section. The supply current of the bias
+block, six gm-cells and I and Q loads with PD high, from an operating
+point that converged without a transient fallback (bias_pd), is given
+below against the block's share of the macro's budget.
+
+==============  ===========  ===========
+Corner          Current, nA  Share, nA
+==============  ===========  ===========
+tt_027C_1v80    0.11         100
+ss_n40C_1v62    0.05         200
+ss_085C_1v62    0.14         200
+ff_n40C_1v98    0.25         200
+ff_085C_1v98    0.40         500
+==============  ===========  ===========
+
+The wake-up bench (bias_wake) holds the bias block, the six gm-cells,
+the I and Q loads and, on NBIAS, eight copies of a BBLNA NMOS gate
+coupling (3 pF through 1290 µm of poly, bypassed while FS is high). The
+BBLNA inputs and outputs are a stand-in that leaves VSS for 0.35 V with
+a time constant of 0.25 µs from 0.1 µs after PD falls, which puts them
+within 20 mV of 0.35 V 0.82 µs after PD falls. PD falls at 1 µs and FS
+1.63 µs later, both in 2 ns. Each node's final value is the operating
+point with PD and FS low, and its settling time runs from PD falling to
+the last time its error crosses 20 mV. The table below gives the
+settling times in µs, the largest error of any node just before FS
+falls and the largest error after it.
+
+==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
+Corner          Core   NBIAS  PBIAS  VCM    GBIAS  Gates  Tails  I, Q   Hold   Release
+                                                                        mV     mV
+==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
+tt_027C_1v80    0.10   0.19   0.14   0.18   0.94   0.95   0.99   0.15   5.2    10.2
+ss_n40C_1v62    0.12   0.25   0.27   0.24   1.10   1.11   1.17   0.29   7.9    9.4
+ss_085C_1v62    0.14   0.26   0.21   0.25   1.13   1.15   1.19   0.23   8.5    11.9
+ff_n40C_1v98    0.08   0.12   0.09   0.12   0.76   0.77   0.81   0.11   5.1    9.7
+==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
+
+The bias block itself settles within 0.27 µs. GBIAS, the gm gates and
+the tails follow the baseband stand-in, because each coupling capacitor
+charges from GBIAS while FS is high, and they settle about 0.3 µs after
+it.
+
+Start-up from a supply ramp holds with PD low (the startup row reads
+1.000 at the four corners), and the stability margins and the model's
+noise figure at tt are as in the README. The runs were ``signoff run
+signoff/gm_match.toml -j 2`` and ``signoff sim`` of gm_char (30 and 300
+samples), bias_pd, bias_wake, startup and stability at the corners
+named.
+
+GBIAS held 9 mV high while FS was high
+    The first GBIAS copy returned its resistors to VSS through a 4 µm
+    switch, whose drop at 20 µA put GBIAS 9.4 mV above its final value at
+    ss_085C_1v62, and the gm gates were released 9.5 mV off. The switch
+    is 16 µm, and the gates are now released within 6.3 mV.
+
+NBIAS stepped 14 mV when FS fell
+    With a 1 µm pull-up on fgate the copied PMOS sources kept conducting
+    for a few ns after the NBIAS copy diode was cut off, at every corner.
+    A 4 µm pull-up keeps the step within 12 mV.
+
+Four times the tail area took only a fifth off the weight's sigma
+    Over 100 samples at tt the tail-current ratio of the present cells
+    has a sigma of 0.93 %, against 1.4 to 2.9 % before, and it correlates
+    only 0.50 with the weight error, so the input pair and the
+    degeneration now set most of the spread. A larger pair changes the
+    gain and noise of section 1.8 and was not tried.
+
+Thirty samples misjudged the change
+    Thirty samples gave 0.53, 0.60 and 0.56 % after the tail change alone
+    and 0.71, 0.81 and 0.74 % once the power-down devices were added. Those
+    devices carry no current in normal operation, but they change the
+    order of the mismatch draws. Over 300 samples at tt the two cells read
+    0.63 and 0.67 %, so the table above gives 300 samples as well.
+
+fs_rejection_mismatch_ss misses 25 dB in one sample
+    Sample 9 at ss_n40C_1v62 reads 20.8 dB (21.2 dB on the former cells),
+    with a BBLNA whose nodes sit 0.235 V from VCM, the case of section 5.4.
+    The next two samples, at 32.4 and 34.1 dB, have BBLNA offsets of 0.18
+    and 0.16 V, and every sample with an offset below 0.06 V reads at
+    least 38.4 dB. The row fails on the common-mode loop (section 6.1),
+    not on the weights. At tt the worst of 30 samples is 40.4 dB, against
+    38.5 dB before.
+
+The gm gates follow the BBLNA outputs
+    With the stand-in at a time constant of 0.5 µs, which leaves it 16 mV
+    short of its final value when FS falls, the gm gates settle at 1.2 µs
+    at tt but at 3.2 and 4.0 µs at ss_n40C_1v62 and ss_085C_1v62, because
+    the rest of the step reaches the gates through the coupling capacitors
+    after FS falls and decays with the 4 µs gate time constant. The BBLNA
+    outputs must therefore be within about 10 mV of their final value when
+    FS falls.
