@@ -1005,6 +1005,8 @@ pgate, fgate, PBIAS            VDD     xpd_pgate, xfs_pdoff, xpd_pbias
 ngate, xstart                  VSS     xpd_ngate, xpd_start
 NBIAS, GBIAS, VCM              VSS     xpd_nbias, xpd_gbias, xpd_vcm
 nsrc, vref, vfast, cfast       VSS     the core resistor and the VCM dividers
+nb_sw, pb_sw, gb_sw            VSS     xfs_nb_sw, xfs_pb_sw, xfs_gb_sw
+pb_up                          VDD     xfs_pb_up
 gm tail, src_p, src_n          VSS     xpd_tail, and RS from the tail
 gm gate_p, gate_n              VSS     xfs_p and xfs_n to GBIAS
 IP, IN, QP, QN                 VSS     the I and Q loads
@@ -1091,7 +1093,7 @@ falls and the largest error after it.
 Corner          Core   NBIAS  PBIAS  VCM    GBIAS  Gates  Tails  I, Q   Hold   Release
                                                                         mV     mV
 ==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
-tt_027C_1v80    0.10   0.19   0.14   0.18   0.94   0.95   0.99   0.15   5.2    10.2
+tt_027C_1v80    0.11   0.19   0.14   0.18   0.94   0.95   0.99   0.15   5.2    10.2
 ss_n40C_1v62    0.12   0.25   0.27   0.24   1.10   1.11   1.17   0.29   7.9    9.4
 ss_085C_1v62    0.14   0.26   0.21   0.25   1.13   1.15   1.19   0.23   8.5    11.9
 ff_n40C_1v98    0.08   0.12   0.09   0.12   0.76   0.77   0.81   0.11   5.1    9.7
@@ -1099,8 +1101,8 @@ ff_n40C_1v98    0.08   0.12   0.09   0.12   0.76   0.77   0.81   0.11   5.1    9
 
 The bias block itself settles within 0.27 µs. GBIAS, the gm gates and
 the tails follow the baseband stand-in, because each coupling capacitor
-charges from GBIAS while FS is high, and they settle about 0.3 µs after
-it.
+charges from GBIAS while FS is high, and they settle within about
+0.3 µs of it.
 
 Start-up from a supply ramp holds with PD low (the startup row reads
 1.000 at the four corners), and the stability margins and the model's
@@ -1117,10 +1119,10 @@ GBIAS held 9 mV high while FS was high
 
 NBIAS stepped 14 mV when FS fell
     With a 1 µm pull-up on fgate the copied PMOS sources kept conducting
-    for a few ns after the NBIAS copy diode was cut off, at every corner.
+    for a few ns after the NBIAS copy diode was cut off (ss_085C_1v62).
     A 4 µm pull-up keeps the step within 12 mV.
 
-Four times the tail area took only a fifth off the weight's sigma
+Four times the tail area took 20 to 30 % off the weight's sigma
     Over 100 samples at tt the tail-current ratio of the present cells
     has a sigma of 0.93 %, against 1.4 to 2.9 % before, and it correlates
     only 0.50 with the weight error, so the input pair and the
@@ -1139,7 +1141,7 @@ fs_rejection_mismatch_ss misses 25 dB in one sample
     with a BBLNA whose nodes sit 0.235 V from VCM, the case of section 5.4.
     The next two samples, at 32.4 and 34.1 dB, have BBLNA offsets of 0.18
     and 0.16 V, and every sample with an offset below 0.06 V reads at
-    least 38.4 dB. The row fails on the common-mode loop (section 6.1),
+    least 38.3 dB. The row fails on the common-mode loop (section 6.1),
     not on the weights. At tt the worst of 30 samples is 40.4 dB, against
     38.5 dB before.
 
