@@ -66,24 +66,18 @@ xfs_off    fgate  FS     VDD   VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad
 xfs_pdoff  fgate  PDB    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- fast-settle copies ----
-* While FS is high each output is driven by a larger copy of its own
-* source and load as well. A copy made of the same unit devices gives the
-* same voltage, so the node keeps its value when FS falls. Every switch
-* sits at a source, in a resistor's foot or where no current flows once
-* settled, so its drop is a few mV at most.
+* While FS is high NBIAS, GBIAS and VCM are driven by a larger copy of
+* their own source and load as well. A copy made of the same unit devices
+* gives the same voltage, so the node keeps its value when FS falls. Every
+* switch sits at a source, in a resistor's foot or where no current flows
+* once settled, so its drop is a few mV at most. PBIAS has no copy,
+* because it settles in time by itself and the tails follow its copy's
+* mismatch by up to 20 mV at the I and Q outputs.
 
 * NBIAS, four times
 xfs_nb_src   NBIAS  fgate  VDD    VDD sky130_fd_pr__pfet_01v8 w=64   l=1    nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 xfs_nb_dio   NBIAS  NBIAS  nb_sw  VSS sky130_fd_pr__nfet_01v8 w=8    l=0.5  nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7
 xfs_nb_sw    nb_sw  FS     VSS    VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
-
-* PBIAS, three times
-xfs_pb_snk1  PBIAS  ngate  pb_sw  VSS sky130_fd_pr__nfet_01v8 w=3.2  l=1    nf=1  ad=0.93 as=0.93 pd=6.98 ps=6.98
-xfs_pb_snk2  PBIAS  ngate  pb_sw  VSS sky130_fd_pr__nfet_01v8 w=3.2  l=1    nf=1  ad=0.93 as=0.93 pd=6.98 ps=6.98
-xfs_pb_snk3  PBIAS  ngate  pb_sw  VSS sky130_fd_pr__nfet_01v8 w=3.2  l=1    nf=1  ad=0.93 as=0.93 pd=6.98 ps=6.98
-xfs_pb_sw    pb_sw  FS     VSS    VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
-xfs_pb_dio   PBIAS  PBIAS  pb_up  VDD sky130_fd_pr__pfet_01v8 w=36   l=2    nf=18 ad=5.22 as=5.80 pd=41.2 ps=45.8
-xfs_pb_up    pb_up  FSB    VDD    VDD sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
 
 * GBIAS, four times
 xfs_gb_src   GBIAS  fgate  VDD    VDD sky130_fd_pr__pfet_01v8 w=32   l=1    nf=8  ad=4.64 as=5.80 pd=34.3 ps=42.9
