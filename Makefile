@@ -15,7 +15,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
 CORE_GDS    := build/layout/mixer_core.gds
 
-.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks crossings op_table trim_span sweeps waves plots tables clean
+.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks crossings op_table trim_span sweeps waves full_wake plots tables clean
 
 all: test
 
@@ -84,6 +84,9 @@ sweeps: deps layout
 
 waves: deps layout
 	signoff sim records/waves.toml gates --corner tt_027C_1v80 --samples 0 --out build/waves
+
+full_wake: deps layout
+	signoff sim records/full_wake.toml full_wake --corner tt_027C_1v80 --samples 0 --out build/full_wake
 
 plots: deps
 	$(PYTHON) tools/datasheet_plots.py

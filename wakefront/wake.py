@@ -294,8 +294,7 @@ def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
     body = wake_body(subckt, vdd) + rf_and_clock(vdd, False)
     body.append(f"Vpd pd 0 pwl(0 {vdd} {PD_FALL_S:.6g} {vdd} {PD_FALL_S + PD_EDGE_S:.6g} 0)")
     body += top_instance(ports, instances, vdd, "pd")
-    cycles = int(PD_FALL_S / PERIOD_S) + window_cycles + STANDIN_EXTRA
-    body += [f"Vfclk fclk_s 0 {standin_clock(vdd, cycles)}",
+    body += [f"Vfclk fclk_s 0 {standin_clock(vdd, standin_cycles(window_cycles))}",
              f"Rfclk fclk_s fclk_standin {STANDIN_OHM:g}"]
     # the baseband tone across each pair, in the 3fs pattern of the mixer
     for pair in range(4):
@@ -303,7 +302,7 @@ def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
         body += [f"Vtone{pair} tone{pair} xdut.bb{pair + 4} sin(0 {TONE_V:g} {TONE_HZ:.9g} 0 0 {phase:.4f})",
                  f"Rtone{pair} tone{pair} xdut.bb{pair} {SOURCE_OHM:g}"]
     stop = PD_FALL_S + WAKE_RUN_S
-    saved = [f"v({node})" for node in nodes]
+    saved = [f"v({node})" for node in nodes] + ["v(xdut.fs)"]
     saved += [f"i(v{name})" for name in instances]
     control = [NO_TRANSIENT_OP,
                f"tran {GRID_S:.6g} {stop:.6g} 0 {WAKE_MAX_STEP_S:.4g}",
@@ -313,12 +312,28 @@ def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
     return deck_text("wake-up from power-down, stand-in fs count", header, netlist, body, control), saved
 
 
+def standin_cycles(window_cycles):
+    return int(PD_FALL_S / PERIOD_S) + window_cycles + STANDIN_EXTRA
+
+
+def standin_stop(window_cycles):
+    return standin_cycles(window_cycles) * PERIOD_S
+
+
+def window_end(time, fs, vdd):
+    """Time at which FS last falls through half supply; FS must end low."""
+    high = fs > vdd / 2
+    if high[-1] or not high.any():
+        raise WaveformError("FS did not fall after PD")
+    return time[np.flatnonzero(high)[-1] + 1]
+
+
 def wake_window_cycles():
     """Cycles of the fast-settle window, from the count stated in the wake timer."""
     text = (CELLS / "wake_timer.spice").read_text()
-    counts = re.findall(r"(?im)^\*.*window of (\d+) fs cycles", text)
+    counts = re.findall(r"(?m)^\*\s*N = (\d+):", text)
     if len(counts) != 1:
-        raise WaveformError("cells/wake_timer.spice: expected one 'window of N fs cycles' comment")
+        raise WaveformError("cells/wake_timer.spice: expected one 'N = count:' comment at the last stage")
     return int(counts[0])
 
 
@@ -413,6 +428,10 @@ def wake_time(header, netlist, base, vdd):
     text, saved = wake_deck(subckt, ports, instances, vdd, header, netlist, nodes)
     run_deck("wake", text, base / "wake")
     data = read_wrdata(base / "wake" / "wake.dat", [name.lower() for name in saved])
+    window = window_end(data["time"], data["v(xdut.fs)"], vdd)
+    if window > standin_stop(wake_window_cycles()):
+        raise WaveformError("the window outlasted the stand-in count")
+    print(f"wake_window_us = {(window - PD_FALL_S) * 1e6:.4g}")
     wake = print_settling(*settling(data, nodes, PD_FALL_S), 2 * TONE_V)
 
     # power-down current at the start of the run, and the on-power
