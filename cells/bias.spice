@@ -78,6 +78,7 @@ xfs_pdoff  fgate  PDB    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad
 xfs_nb_src   NBIAS  fgate  VDD    VDD sky130_fd_pr__pfet_01v8 w=64   l=1    nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 xfs_nb_dio   NBIAS  NBIAS  nb_sw  VSS sky130_fd_pr__nfet_01v8 w=8    l=0.5  nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7
 xfs_nb_sw    nb_sw  FS     VSS    VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
+xfs_nb_off   nb_sw  FS     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4    nf=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GBIAS, four times
 xfs_gb_src   GBIAS  fgate  VDD    VDD sky130_fd_pr__pfet_01v8 w=32   l=1    nf=8  ad=4.64 as=5.80 pd=34.3 ps=42.9

@@ -1005,27 +1005,26 @@ pgate, fgate, PBIAS            VDD     xpd_pgate, xfs_pdoff, xpd_pbias
 ngate, xstart                  VSS     xpd_ngate, xpd_start
 NBIAS, GBIAS, VCM              VSS     xpd_nbias, xpd_gbias, xpd_vcm
 nsrc, vref, vfast, cfast       VSS     the core resistor and the VCM dividers
-nb_sw, pb_sw, gb_sw            VSS     xfs_nb_sw, xfs_pb_sw, xfs_gb_sw
-pb_up                          VDD     xfs_pb_up
+nb_sw, gb_sw                   VSS     xfs_nb_sw, xfs_gb_sw
 gm tail, src_p, src_n          VSS     xpd_tail, and RS from the tail
 gm gate_p, gate_n              VSS     xfs_p and xfs_n to GBIAS
 IP, IN, QP, QN                 VSS     the I and Q loads
 =============================  ======  =========================================
 
-While FS is high each bias output is also driven by a copy of its own
-source and load, four times larger for NBIAS and GBIAS and three times
-for PBIAS and VCM. The copies are made of the same unit devices, so an
+While FS is high NBIAS, GBIAS and VCM are also driven by a copy of their
+own source and load, four times larger for NBIAS and GBIAS and three
+times for VCM. The copies are made of the same unit devices, so an
 output keeps its value when FS falls and its copy is cut off. The copied
 PMOS sources take their gate from pgate through fgate, which a pass
 device joins to pgate only while FS is high and which is pulled to VDD
 otherwise and in power-down. The switches of the copies sit at a source
 or at the foot of a resistor, because no switch could pass NBIAS
 (0.79 V) at ss_n40C_1v62, where an NMOS switch has 0.83 V of gate drive
-against a threshold with body effect of about 0.9 V. In the gm-cells,
-0.5 µm switches bypass the gate resistors while FS is high, so the twelve
-gates follow GBIAS, whose copy drives the 34 pF of coupling capacitors
-through about 6 kΩ. The copies draw 82 to 120 µA while FS is high and
-nothing otherwise.
+against a threshold with body effect of about 0.9 V. PBIAS has no copy
+and settles by itself. In the gm-cells, 0.5 µm switches bypass the gate
+resistors while FS is high, so the twelve gates follow GBIAS, whose copy
+drives the 34 pF of coupling capacitors through about 6 kΩ. The copies
+draw 59 to 92 µA while FS is high and nothing otherwise.
 
 The gm-cell tails have four times their former area at the same W/L,
 fingers of 2 × 2 µm in place of 1 × 1 µm, and the PBIAS diode is scaled
@@ -1051,7 +1050,7 @@ Corner          Gain w100, dB       Weight
                 before / after      before / after
 ==============  ==================  ==================
 tt_027C_1v80    −3.409 / −3.414     0.70681 / 0.70679
-ss_n40C_1v62    −3.526 / −3.537     0.70636 / 0.70643
+ss_n40C_1v62    −3.526 / −3.531     0.70636 / 0.70643
 ss_085C_1v62    −3.603 / −3.614     0.70593 / 0.70596
 ff_n40C_1v98    −3.114 / −3.112     0.70791 / 0.70782
 ==============  ==================  ==================
@@ -1072,9 +1071,9 @@ Corner          Current, nA  Share, nA
 ==============  ===========  ===========
 tt_027C_1v80    0.11         100
 ss_n40C_1v62    0.05         200
-ss_085C_1v62    0.14         200
+ss_085C_1v62    0.12         200
 ff_n40C_1v98    0.25         200
-ff_085C_1v98    0.40         500
+ff_085C_1v98    0.37         500
 ==============  ===========  ===========
 
 The wake-up bench (bias_wake) holds the bias block, the six gm-cells,
@@ -1093,34 +1092,45 @@ falls and the largest error after it.
 Corner          Core   NBIAS  PBIAS  VCM    GBIAS  Gates  Tails  I, Q   Hold   Release
                                                                         mV     mV
 ==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
-tt_027C_1v80    0.11   0.19   0.14   0.18   0.94   0.95   0.99   0.15   5.2    10.2
-ss_n40C_1v62    0.12   0.25   0.27   0.24   1.10   1.11   1.17   0.29   7.9    9.4
-ss_085C_1v62    0.14   0.26   0.21   0.25   1.13   1.15   1.19   0.23   8.5    11.9
-ff_n40C_1v98    0.08   0.12   0.09   0.12   0.76   0.77   0.81   0.11   5.1    9.7
+tt_027C_1v80    0.10   0.20   0.75   0.18   0.98   0.99   0.93   0.83   3.7    10.2
+ss_n40C_1v62    0.12   0.25   1.19   0.24   1.22   1.24   1.14   1.28   6.7    9.4
+ss_085C_1v62    0.14   0.27   0.90   0.25   1.17   1.18   1.10   1.00   6.7    11.6
+ff_n40C_1v98    0.08   0.13   0.63   0.13   0.81   0.81   0.77   0.69   4.2    9.7
 ==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
 
-The bias block itself settles within 0.27 µs. GBIAS, the gm gates and
-the tails follow the baseband stand-in, because each coupling capacitor
-charges from GBIAS while FS is high, and they settle within about
-0.3 µs of it.
+The core, NBIAS and VCM settle within 0.27 µs. GBIAS and the gm gates
+follow the baseband stand-in, because each coupling capacitor charges
+from GBIAS while FS is high, and they settle within about 0.4 µs of it.
+The tails and the I and Q outputs follow PBIAS. Over 30 mismatch
+samples at each corner the latest node settles at 1.53 µs
+(ss_n40C_1v62), the largest error before FS falls is 13.8 mV, on the gm
+gates, and the largest after it is 17.6 mV.
 
 Start-up from a supply ramp holds with PD low (the startup row reads
 1.000 at the four corners), and the stability margins and the model's
 noise figure at tt are as in the README. The runs were ``signoff run
 signoff/gm_match.toml -j 2`` and ``signoff sim`` of gm_char (30 and 300
-samples), bias_pd, bias_wake, startup and stability at the corners
-named.
+samples), bias_pd, bias_wake (nominal and 30 samples), startup,
+stability and model at the corners named.
 
 GBIAS held 9 mV high while FS was high
     The first GBIAS copy returned its resistors to VSS through a 4 µm
     switch, whose drop at 20 µA put GBIAS 9.4 mV above its final value at
     ss_085C_1v62, and the gm gates were released 9.5 mV off. The switch
-    is 16 µm, and the gates are now released within 6.3 mV.
+    is 16 µm, and the gates are now released within 6.7 mV.
 
 NBIAS stepped 14 mV when FS fell
     With a 1 µm pull-up on fgate the copied PMOS sources kept conducting
     for a few ns after the NBIAS copy diode was cut off (ss_085C_1v62).
     A 4 µm pull-up keeps the step within 12 mV.
+
+A PBIAS copy moved the tails while FS was high
+    A copy of three times the PBIAS sink and diode settled PBIAS in
+    0.27 µs, but in 2 of 30 samples at ss_n40C_1v62 it left PBIAS 8.5 mV
+    off while FS was high. The tails followed, the I output stood 19.6 mV
+    off and stepped by 20.8 mV when FS fell. A copy of twice the size did
+    no better. Without a copy PBIAS settles within 1.19 µs, and the
+    largest error of any node in those 30 samples is 15.7 mV.
 
 Four times the tail area took 20 to 30 % off the weight's sigma
     Over 100 samples at tt the tail-current ratio of the present cells
