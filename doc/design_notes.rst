@@ -1037,9 +1037,9 @@ the cells of commit 36ead68 and on the present cells.
 Corner          30 samples,  30 samples,  300 samples,  300 samples,
                 before, %    after, %     before, %     after, %
 ==============  ===========  ===========  ============  ============
-tt_027C_1v80    0.72         0.71         0.83          0.67
-ss_n40C_1v62    0.90         0.81         1.05          0.74
-ff_n40C_1v98    0.78         0.74         0.90          0.70
+tt_027C_1v80    0.72         0.58         0.83          0.66
+ss_n40C_1v62    0.90         0.69         1.05          0.73
+ff_n40C_1v98    0.78         0.60         0.90          0.68
 ==============  ===========  ===========  ============  ============
 
 The nominal gain and weight did not move, as the table below shows
@@ -1092,10 +1092,10 @@ falls and the largest error after it.
 Corner          Core   NBIAS  PBIAS  VCM    GBIAS  Gates  Tails  I, Q   Hold   Release
                                                                         mV     mV
 ==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
-tt_027C_1v80    0.10   0.20   0.75   0.18   0.98   0.99   0.93   0.83   3.7    10.2
-ss_n40C_1v62    0.12   0.25   1.19   0.24   1.22   1.24   1.14   1.28   6.7    9.4
-ss_085C_1v62    0.14   0.27   0.90   0.25   1.17   1.18   1.10   1.00   6.7    11.6
-ff_n40C_1v98    0.08   0.13   0.63   0.13   0.81   0.81   0.77   0.69   4.2    9.7
+tt_027C_1v80    0.10   0.20   0.75   0.18   0.98   0.99   0.93   0.83   3.7    10.1
+ss_n40C_1v62    0.12   0.25   1.19   0.24   1.22   1.24   1.14   1.28   6.7    9.2
+ss_085C_1v62    0.14   0.27   0.90   0.25   1.17   1.18   1.10   1.00   6.7    11.4
+ff_n40C_1v98    0.08   0.13   0.63   0.13   0.81   0.81   0.77   0.69   4.2    9.8
 ==============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =======
 
 The core, NBIAS and VCM settle within 0.27 µs. GBIAS and the gm gates
@@ -1103,8 +1103,8 @@ follow the baseband stand-in, because each coupling capacitor charges
 from GBIAS while FS is high, and they settle within about 0.4 µs of it.
 The tails and the I and Q outputs follow PBIAS. Over 30 mismatch
 samples at each corner the latest node settles at 1.53 µs
-(ss_n40C_1v62), the largest error before FS falls is 13.8 mV, on the gm
-gates, and the largest after it is 17.6 mV.
+(ss_n40C_1v62), the largest error before FS falls is 15.4 mV, on the gm
+gates, and the largest after it is 17.4 mV.
 
 Start-up from a supply ramp holds with PD low (the startup row reads
 1.000 at the four corners), and the stability margins and the model's
@@ -1132,6 +1132,14 @@ A PBIAS copy moved the tails while FS was high
     no better. Without a copy PBIAS settles within 1.19 µs, and the
     largest error of any node in those 30 samples is 15.7 mV.
 
+The stability bench lost its operating point at ss_n40C_1v62
+    Once the PBIAS copy was dropped, direct Newton iteration found no
+    point in the stability bench at ss_n40C_1v62, because the source node
+    of the NBIAS copy diode floated between two devices that were off. A
+    weak pull-up (0.42/4 µm PMOS, off while FS is high) now holds it at
+    VDD, and the margins are as before. A 1/0.15 µm pull-up raised the
+    largest step at FS falling from 11.6 to 14.4 mV (ss_085C_1v62).
+
 Four times the tail area took 20 to 30 % off the weight's sigma
     Over 100 samples at tt the tail-current ratio of the present cells
     has a sigma of 0.93 %, against 1.4 to 2.9 % before, and it correlates
@@ -1140,11 +1148,13 @@ Four times the tail area took 20 to 30 % off the weight's sigma
     gain and noise of section 1.8 and was not tried.
 
 Thirty samples misjudged the change
-    Thirty samples gave 0.53, 0.60 and 0.56 % after the tail change alone
-    and 0.71, 0.81 and 0.74 % once the power-down devices were added. Those
-    devices carry no current in normal operation, but they change the
-    order of the mismatch draws. Over 300 samples at tt the two cells read
-    0.63 and 0.67 %, so the table above gives 300 samples as well.
+    Thirty samples gave 0.53, 0.60 and 0.56 % after the tail change alone,
+    0.71, 0.81 and 0.74 % once the first power-down devices were added and
+    0.58, 0.69 and 0.60 % on the present cells. The power-down devices
+    carry no current in normal operation, but they change the order of the
+    mismatch draws. Over 300 samples at tt the tail change alone and the
+    present cells read 0.63 and 0.66 %, so the table above gives 300
+    samples as well.
 
 fs_rejection_mismatch_ss misses 25 dB in one sample
     Sample 9 at ss_n40C_1v62 reads 20.8 dB (21.2 dB on the former cells),
@@ -1158,7 +1168,7 @@ fs_rejection_mismatch_ss misses 25 dB in one sample
 The gm gates follow the BBLNA outputs
     With the stand-in at a time constant of 0.5 µs, which leaves it 16 mV
     short of its final value when FS falls, the gm gates settle at 1.2 µs
-    at tt but at 3.2 and 4.0 µs at ss_n40C_1v62 and ss_085C_1v62, because
+    at tt but at 3.8 and 4.1 µs at ss_n40C_1v62 and ss_085C_1v62, because
     the rest of the step reaches the gates through the coupling capacitors
     after FS falls and decays with the 4 µs gate time constant. The BBLNA
     outputs must therefore be within about 10 mV of their final value when
