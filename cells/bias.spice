@@ -75,6 +75,8 @@ xfs_pdoff  fgate  PDB    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad
 * mismatch by up to 20 mV at the I and Q outputs.
 
 * NBIAS, four times
+* The weak pull-up holds the copy's source at VDD while FS is low, because
+* left floating it stopped direct Newton iteration in the stability bench.
 xfs_nb_src   NBIAS  fgate  VDD    VDD sky130_fd_pr__pfet_01v8 w=64   l=1    nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 xfs_nb_dio   NBIAS  NBIAS  nb_sw  VSS sky130_fd_pr__nfet_01v8 w=8    l=0.5  nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7
 xfs_nb_sw    nb_sw  FS     VSS    VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
