@@ -295,7 +295,7 @@ def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
     body.append(f"Vpd pd 0 pwl(0 {vdd} {PD_FALL_S:.6g} {vdd} {PD_FALL_S + PD_EDGE_S:.6g} 0)")
     body += top_instance(ports, instances, vdd, "pd")
     body += [f"Vfclk fclk_s 0 {standin_clock(vdd, standin_cycles(window_cycles))}",
-             f"Rfclk fclk_s fclk_standin {STANDIN_OHM:g}"]
+             f"Rfclk fclk_s xdut.fclk_standin {STANDIN_OHM:g}"]
     # the baseband tone across each pair, in the 3fs pattern of the mixer
     for pair in range(4):
         phase = math.degrees(3 * pair * math.pi / 4 + TONE_PHASE)
