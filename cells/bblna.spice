@@ -100,14 +100,15 @@ XMET  tail      nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2  nf=2 
 XMEC  eb        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 XMED  vp        eb        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
-* PMOS gate bias, 1:98 replica of each inverter PMOS at about 1.3 uA
-XMPD  vp        vp        VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB  vp        nbl       VSS       VSS sky130_fd_pr__nfet_01v8 L=1   W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* vp carries no diode load, so the pair's output resistance and RPP set the
+* loop gain at the crossover. XCVP, 0.2 pF, takes the bypass switches'
+* charge when the window closes, which would otherwise leave vp 20 mV off.
+XCVP  VDD       vp        sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * The CMFB mirrors reach NBIAS through a resistor as well, so that every
 * BBLNA loads the bias block only through high-value poly.
 XRNB  nbl  NBIAS VSS sky130_fd_pr__res_high_po W=0.35 L=1000
-XCNB  nbl  VSS   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCNB  nbl  VSS   sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2
 
 * --------------------------------------------------------------------------
 * Power-down
@@ -143,20 +144,15 @@ XLN2  stack     PDB       VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=
 XLP3  settle    settleb   VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN3  settle    settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Window boost. Four more copies of the tail, of XMPB and of the replica
-* slew vp and the PMOS gates, with their coupling capacitors, down from VDD
-* while the gate resistors are bypassed. The boosted loop is a scaled copy
-* of the normal one, so vp and the outputs sit where they will stay once
-* the window closes. The copies' gates are switched, not their drains, so
-* that no node floats while they are off.
+* Window boost. Four more copies of the tail slew vp and the PMOS gates,
+* with their coupling capacitors, down from VDD while the gate resistors
+* are bypassed. vp has no diode load, so the boosted loop holds the outputs
+* at VCM exactly as the normal one does, and vp and the gates sit where
+* they will stay once the window closes. The copies' gates are switched,
+* not their drains, so that no node floats while they are off.
 XFNS  boostn    settle    nbl       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFNO  boostn    settleb   VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XFET  tail      boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.5  W=8   nf=8 ad=1.16 as=1.31 pd=10.3 ps=11.6
-XFNB  vp        boostn    VSS       VSS sky130_fd_pr__nfet_01v8 L=1    W=2   nf=4 ad=0.29 as=0.44 pd=3.16 ps=4.74
-XFPG  boostp    settle    vp        VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFPT  boostp    settleb   vp        VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFPO  boostp    settle    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XFPD  vp        boostp    VDD       VDD sky130_fd_pr__pfet_01v8 L=0.25 W=16  nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
 * Shifter bias boost, a gated copy of XMBN and XMBP at four times their
 * size, so that shiftbias is ready early and at its own level.
@@ -178,6 +174,12 @@ XFNSP diodep    settle    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=
 XFPNN gnn       boostf    VDD       VDD sky130_fd_pr__pfet_01v8 L=1    W=40  nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.3
 XFNDN gnn       gnn       dioden    VSS sky130_fd_pr__nfet_01v8 L=0.5  W=5   ad=1.45 as=1.45 pd=10.6 ps=10.6
 XFNSN dioden    settle    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Closing the window lifts the NMOS gates by about 6 mV, mostly through
+* XFPNP's gate step, and the loop would drive vp 50 mV off to correct it
+* through RPP. 11.5 fF from FS, which falls first, takes the charge back.
+XDNP  gnp       FS        sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
+XDNN  gnn       FS        sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
 
 * resistor bypasses
 XBFP  INP       settle    OUTP      VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
