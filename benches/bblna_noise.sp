@@ -6,7 +6,7 @@
 * Supplies and references
 * --------------------------------------------------------------------------
 
-* NBIAS and VCM come from the bias block, so RB and gain carry the
+* NBIAS and VCM come from the bias block, so the noise carries the
 * reference current of each corner (about 7 uA at ss_n40C_1v62).
 VDD   vdd   0     {vdd}
 XBIAS pbias gbias nbias vcm 0 vdd 0 vdd vdd 0 bias

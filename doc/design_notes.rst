@@ -991,10 +991,11 @@ current. Two NMOS diodes at 1.25 µA (XMLS, XMLR) lift the sense node and VCM
 by one gate voltage, to about 1.0 V, from PMOS sources biased at 5 µA from
 ``nbl``. The error pair (XMEA, XMEB) takes a 10 µA tail on these levels and
 drives vp both ways: XMEB pulls vp directly and XMEA pushes it through the
-mirror XMEC and XMED. vp carries a 1:98 replica of the inverter PMOS
-(XMPD) and a fixed sink (XMPB), and reaches the PMOS gates through RPP and
-RPN as before. No PMOS gate sits on a 0.35 V net and no NMOS pair is
-stacked on VCM. The tail keeps 0.27 V of drain-source voltage at
+mirror XMEC and XMED. vp carries no diode load, only 0.2 pF to VDD (XCVP),
+and reaches the PMOS gates through RPP and RPN as before. The pair's output
+resistance and RPP then set the loop gain at the crossover (attempt 2 of
+the crossover attempts below). No PMOS gate sits on a 0.35 V net and no
+NMOS pair is stacked on VCM. The tail keeps 0.27 V of drain-source voltage at
 ss_085C_1v62 and 0.29 V at ss_n40C_1v62.
 
 The VCM shifter's current is returned to VSS by XMNR, a mirror copy of the
@@ -1003,21 +1004,24 @@ current by design. The residual of 12 to 22 nA per BBLNA comes from the
 drain voltages of the copy and raises VCM by about 1 mV per BBLNA. A
 10 kΩ copy of the sense network (XRRA, XRRB) in the reference path cancels
 the 12.5 mV that the sense shifter's current drops across the sense
-resistors. The loop adds 7.1 to 8.3 µA per BBLNA to the supply current, or
-about 57 µW at tt for four.
+resistors. The loop adds about 6 µA per BBLNA to the supply current, or
+about 43 µW at tt for four. It added 7.1 to 8.3 µA with the former diode
+load on vp, whose removal saved 2.1 µA at tt and 1.6 µA at ss_085C_1v62.
 
 The stability bench gives the loops below, the worst over the eight codes
 with the mixer side open and closed. The loop gain is read at 1 kHz with
-the mixer side open, as before. The figures before are those of the design
-review (R17) and of the CI run of commit 0872082.
+the mixer side open, as before. The least crossover is that of the mixer
+side open, and the least CM margin that of the mixer side closed at code 7,
+where the loop crosses over at 1.8 to 2.9 MHz. The figures in parentheses
+are those of the loop with the diode load on vp (attempt 1 below).
 
 ==============  ===============  ===============  ==================  ================
 Corner          DM margin, deg   CM margin, deg   CM crossover, kHz   CM loop gain, dB
 ==============  ===============  ===============  ==================  ================
-tt_027C_1v80    71.2 (71.1)      89.5 (92.0)      71 (11)             35.6
-ss_n40C_1v62    69.9 (70.1)      89.6 (51.3)      46 (4.8)            32.6
-ss_085C_1v62    72.0 (72.2)      89.7 (95.0)      51                  33.1
-ff_n40C_1v98    70.3 (70.1)      89.4 (67.7)      107                 38.4
+tt_027C_1v80    71.4 (71.2)      57.3 (89.5)      475 (71)            57.1 (35.6)
+ss_n40C_1v62    70.0 (69.9)      56.6 (89.6)      359 (46)            54.7 (32.6)
+ss_085C_1v62    72.1 (72.0)      54.8 (89.7)      354 (51)            54.6 (33.1)
+ff_n40C_1v98    70.4 (70.3)      60.7 (89.4)      649 (107)           59.5 (38.4)
 ==============  ===============  ===============  ==================  ================
 
 The bench ``cm_hold`` holds the bias block and four BBLNAs, each input on a
@@ -1029,15 +1033,17 @@ beside the common-mode error.
 ==============  =====================  =========================
 Corner          Largest offset, mV     Largest CM error, mV
 ==============  =====================  =========================
-tt_027C_1v80    32.8                   17.1
-ss_n40C_1v62    34.4                   13.2
-ff_n40C_1v98    38.1                   22.6
+tt_027C_1v80    30.1 (32.8)            10.4 (17.1)
+ss_n40C_1v62    33.7 (34.4)            10.6 (13.2)
+ff_n40C_1v98    30.7 (38.1)            10.9 (22.6)
 ==============  =====================  =========================
 
 The amplifier keeps its gain and input resistance, as the table below from
-``bblna_char`` shows (before and after). RB moves by at most 1.1 % and the
-gain by at most 0.11 dB at any code, and the bandwidth and low corner by
-less than 1 %.
+``bblna_char`` shows (before and after the level shifters). RB moves by at
+most 1.1 % and the gain by at most 0.11 dB at any code, and the bandwidth
+and low corner by less than 1 %. Taking the diode load off vp moved RB by
+at most 0.4 % and the gain by at most 0.04 dB more at tt_027C_1v80 and
+ss_085C_1v62 (crossover attempts below), which were the corners run.
 
 ==============  ===============  ===============  ===============  ===================  ===================  ===================
 Corner          RB code 0, Ω     RB code 4, Ω     RB code 7, Ω     Gain code 0, dB      Gain code 4, dB      Gain code 7, dB
@@ -1079,10 +1085,15 @@ ff_085C_1v98    209.5         400
 Wake-up is set by a fast-settle window. While FS is high and PD is low,
 vp drives the PMOS gates through switches, each input is tied to its
 output, each NMOS gate has its own diode at the NBIAS diode's density, and
-four more copies of the tail, of XMPB and of the replica scale the whole
-loop by five, so that the gates and their coupling capacitors slew from
-the rails in 0.5 to 0.9 µs and settle at the values that the loop holds
-once the window closes. The bench ``bblna_wake`` runs the bias block and
+four more copies of the tail run the error pair at five times its current,
+so that the gates and their coupling capacitors slew from the rails in 0.5
+to 0.9 µs. With no diode load on vp the window's loop holds the outputs at
+VCM as the normal loop does, so vp and the gates settle at the values that
+they keep once the window closes. When the window closes, XFPNP and XFPNN
+lift the NMOS gates by about 6 mV at every corner through their gate step.
+Two 11.5 fF capacitors from FS (XDNP, XDNN) take that charge back, because
+the loop would otherwise drive vp 40 to 54 mV off for about 0.3 µs to
+correct the gates through RPP. The bench ``bblna_wake`` runs the bias block and
 four BBLNAs with the mixer side open, PD falling at 1 µs and FS 1.63 µs
 later, and reads, from PD falling, the last time any BBLNA node, NBIAS or
 VCM is more than 20 mV from its working value. The bench
@@ -1093,10 +1104,10 @@ after FS falls.
 ==============  ==============  ==============  ===================  ================  ==============
 Corner          In window, µs   Overall, µs     Error after FS, mV   Margin open, deg  Crossover, MHz
 ==============  ==============  ==============  ===================  ================  ==============
-tt_027C_1v80    0.93            1.66            11.4                 84.0              1.73
-ss_n40C_1v62    1.37            1.67            4.3                  82.7              1.94
-ss_085C_1v62    1.47            1.68            18.6                 86.8              0.87
-ff_n40C_1v98    0.68            1.66            17.1                 80.5              3.44
+tt_027C_1v80    0.82            1.66            15.1                 74.0              3.33
+ss_n40C_1v62    1.41            1.67            8.4                  75.7              2.79
+ss_085C_1v62    0.97            1.67            12.7                 74.4              2.43
+ff_n40C_1v98    0.73            1.68            18.0                 73.9              4.62
 ==============  ==============  ==============  ===================  ================  ==============
 
 The time in the window leaves out the error pair's tail and ``eb``, which
@@ -1105,9 +1116,12 @@ return within 50 ns of FS falling. The overall time ends just after FS
 falls at every corner, because those two nodes and the switches' charge
 injection on vp and ``sinkgate`` move by more than 20 mV for a few tens of
 nanoseconds. The bias block runs throughout this bench, so its own
-wake-up is not included. With the window open the four BBLNAs draw 0.43 to
-0.76 mA more than in operation (0.57 mA at tt), for the 1.63 µs of the
-window only.
+wake-up is not included. With the window open the four BBLNAs draw 0.37 to
+0.73 mA more than in operation (0.54 mA at tt), for the 1.63 µs of the
+window only. The stability bench with the window open guesses the error
+pair's tail and ``eb`` at their window values (0.2 V and VDD − 1.1 V),
+because direct iteration from the normal guesses diverged at ss_n40C_1v62
+and ff_n40C_1v98 once vp had no diode load.
 
 The failures met while the loop was rebuilt are listed below with their
 causes and fixes.
@@ -1136,7 +1150,9 @@ Comparator slew sink did not converge
 vp stepped 25 mV when the window closed
     With the tail alone boosted, the window's state differed from the
     loop's final state and the slow loop had to recover it. The tail, the
-    fixed sink and the replica are now boosted in one ratio.
+    fixed sink and the replica were then boosted in one ratio. With no
+    diode load on vp, the tail alone is boosted again and the window's
+    state is the final one (crossover attempts, attempt 2).
 
 NMOS gates not held at ss_n40C_1v62
     An NMOS switch with its gate at 1.62 V cannot pass the 0.79 V of NBIAS
@@ -1145,21 +1161,104 @@ NMOS gates not held at ss_n40C_1v62
 
 NBIAS dropped to 0.6 V when the window opened
     The bypass of RNB charged four 0.8 pF filter capacitors from NBIAS.
-    XCNB is 0.2 pF, which moves the filter corner of ``nbl`` from 0.2 to
-    0.9 MHz on a node that carries the CMFB bias only.
+    XCNB was cut to 0.2 pF, which moved the filter corner of ``nbl`` from
+    0.2 to 0.9 MHz on a node that carries the CMFB bias only. It is now
+    0.3 pF (0.6 MHz), because the charge taken back from the NMOS gates
+    when the window closes also pulled ``nbl`` 21 mV low at ff_n40C_1v98.
 
 At the corner crossings sf_n40C_1v98 and fs_n40C_1v98, where the former
 loop left the stability bench without an operating point, the bench now
-converges and reads DM margins of 69.3° and 67.8°, CM margins of 89.4° and
-89.6°, crossovers of 104 and 84 kHz and loop gains of 38.4 and 36.4 dB.
-``bblna_char`` converges at sf_n40C_1v98 as well.
+converges and reads DM margins of 69.4° and 67.9°, CM margins of 60.5° and
+59.4°, crossovers of 658 and 693 kHz and loop gains of 59.8 and 60.1 dB
+(89.4° and 89.6°, 104 and 84 kHz, 38.4 and 36.4 dB with the diode load on
+vp). ``bblna_char`` converges at sf_n40C_1v98 as well.
 
-The common-mode crossover stays below the project's 0.3 MHz at every
-corner (46 to 107 kHz). Above about 1 kHz the inverter's own feedback
-through RF and the gate couplings holds the output common mode and divides
-the CMFB's loop gain, and the gate-bias RC of RPP adds its pole, so the
-crossover grows only with the loop gain at low frequency. Reaching
-0.3 MHz through RPP needs about 20 dB more loop gain, or a CM correction
-that reaches the outputs without the gate RC, which costs signal gain or
-noise. The wake-up does not depend on it, because the window leaves every
-node at its final value.
+
+.. rubric:: Crossover attempts
+
+The project's target for the loop is a crossover of at least 0.3 MHz at
+every sign-off corner, with at least 30 dB of loop gain and 45° of margin
+at every code. With a diode load on vp the loop gain is
+gm_p·Ro·A/(1 + s·RPP·CPP·(1 + Gm·Ro)), where A is the gain from ``sense``
+to vp, Gm = gm_n + gm_p and Ro = 6.2 kΩ. Above its pole at about 1.6 kHz
+the inverter holds its own output common mode through RF and the gate
+couplings, so the crossover lies near A·(gm_p/Gm)·f_g, where
+f_g = 1/(2π·RPP·CPP) is about 45 kHz. The diode held vp at about 40 kΩ and
+A at 2 to 3, so the crossover can grow only with A or with f_g.
+
+Three attempts are recorded. Attempt 1 is the level-shifter rebuild
+described above. Attempt 2 takes the diode load off vp and is kept.
+Attempt 3 lowers RPP on the loop of attempt 1 and is not kept. Each was run
+on ``signoff/cm_loop.toml``: ``stability`` at the four sign-off corners,
+``bblna_char`` and ``bblna_noise`` at tt_027C_1v80 and ss_085C_1v62,
+``cm_hold`` at ss_n40C_1v62 with 30 samples, and ``bblna_pd`` and
+``bblna_wake`` at tt_027C_1v80. Attempt 2 was also run on ``bblna_wake``
+and ``stability_settle`` at the four corners, ``bblna_pd`` at the five
+corners of the configuration and ``cm_hold`` at its three corners
+(section figures above). ``bblna_noise`` gives the differential noise at
+4.896 MHz referred to the amplifier's input, with the 1.1 kΩ source
+noiseless.
+
+Attempt 2 removes XMPD and XMPB from vp, and their window copies (XFNB,
+XFPD and its gate switches). A at the crossover then becomes the pair's
+transconductance times RPP/2 in parallel with the pair's output
+resistance, about 20. The first cut crossed over at 361 kHz or more, but vp
+was 37 to 54 mV off after the window closed (limit 20 mV) and the bench
+with the window open found no operating point at ss_n40C_1v62 and
+ff_n40C_1v98. The gates' charge when the window closes, which the former
+loop let decay through the gate resistors, is now corrected by the loop
+through RPP, and vp swings to do so. XDNP and XDNN take that charge back,
+XCVP holds the bypass switches' charge on vp, XCNB was raised to 0.3 pF,
+and the window bench guesses the pair's window state. The variants below
+were tried and dropped.
+
+* 0.5 pF on vp alone left vp 76 to 89 mV off after the window and cut the
+  crossover to 341 kHz.
+* The window copies of the diode load, kept, left vp 12 to 57 mV off, and
+  still 50 mV with the later fixes, because the window's loop then settles
+  elsewhere than the normal one.
+* One tail copy instead of four left ss_n40C_1v62 short of its working
+  state 7 µs after PD fell.
+* XFPNP and XFPNN at L = 0.5 µm and half the width held the NMOS gates
+  43 mV off in the window.
+
+Attempt 3 keeps the loop of attempt 1 and cuts RPP and RPN from L = 650 µm
+to L = 30 µm on the same coupling capacitors, which raises f_g by about
+22. At L = 100 µm it crossed over at 184 kHz at ss_n40C_1v62 and at
+L = 40 µm at 287 kHz. L = 100 µm with CPP and CPN of 140 µm side (6.5 times
+the area) gave 33 kHz, because the lower RPP loads vp and A falls. At
+L = 30 µm the crossover is met, but the noise rises by 0.8 to 1.3 dB and the
+amplifier's low corner moves from about 30 kHz to 0.44 to 0.55 MHz. RPP's
+thermal noise reaches the PMOS gates above f_g as 4kT/(ω²·RPP·CPP²), so it
+grows as RPP falls unless CPP grows with it, and a larger CPP lowers f_g
+again.
+
+The table below gives the figures of the three attempts. Corner figures
+are given at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62 and ff_n40C_1v98, and
+code figures at codes 0, 4 and 7. Supply current is that of
+``bblna_char``, the bias block with one BBLNA.
+
+==========================================  =========================  =========================  =========================
+Figure                                      Attempt 1                  Attempt 2                  Attempt 3
+==========================================  =========================  =========================  =========================
+CM crossover, kHz                           71 / 46 / 51 / 107         475 / 359 / 354 / 649      446 / 316 / 326 / 639
+CM loop gain, dB                            35.6 / 32.6 / 33.1 / 38.4  57.1 / 54.7 / 54.6 / 59.5  38.3 / 36.4 / 36.4 / 40.6
+CM margin, deg                              89.5 / 89.6 / 89.7 / 89.4  57.3 / 56.6 / 54.8 / 60.7  98.2 / 98.9 / 98.0 / 97.7
+DM margin, deg                              71.2 / 69.9 / 72.0 / 70.3  71.4 / 70.0 / 72.1 / 70.4  72.4 / 71.0 / 73.2 / 71.4
+RB at tt_027C_1v80, Ω                       285.1 / 424.1 / 528.2      285.9 / 425.6 / 530.3      284.3 / 422.2 / 524.9
+RB at ss_085C_1v62, Ω                       326.4 / 489.0 / 609.6      327.0 / 489.8 / 610.7      324.8 / 485.5 / 604.3
+Gain at tt_027C_1v80, dB                    13.49 / 21.46 / 23.34      13.46 / 21.42 / 23.31      13.41 / 21.38 / 23.27
+Gain at ss_085C_1v62, dB                    14.07 / 21.68 / 23.49      14.05 / 21.66 / 23.47      14.02 / 21.63 / 23.44
+Noise at tt_027C_1v80, nV/√Hz               2.54 / 2.08 / 2.20         2.55 / 2.09 / 2.21         2.87 / 2.41 / 2.57
+Noise at ss_085C_1v62, nV/√Hz               2.82 / 2.42 / 2.56         2.83 / 2.43 / 2.57         3.09 / 2.71 / 2.90
+Low corner, tt and ss_085C_1v62, kHz        36.0 / 28.6                36.0 / 28.5                547 / 442
+Supply, tt and ss_085C_1v62, µA             404.3 / 393.7              402.2 / 392.1              404.3 / 393.7
+cm_hold at ss_n40C_1v62, mV                 34.4                       33.7                       34.4
+Power-down current at tt_027C_1v80, nA      1.34                       1.33                       1.34
+Wake-up and error after FS at tt, µs, mV    1.66 / 11.4                1.66 / 15.1                1.66 / 12.2
+==========================================  =========================  =========================  =========================
+
+Attempt 2 meets the crossover with 54.6 dB of loop gain at its worst
+corner and keeps every other figure. Its CM margin fell from about 90° to
+54.8°, set by the mixer side closed at code 7, where the loop crosses over
+at 1.8 MHz and XCVP's pole adds its phase.
