@@ -1042,8 +1042,9 @@ The amplifier keeps its gain and input resistance, as the table below from
 ``bblna_char`` shows (before and after the level shifters). RB moves by at
 most 1.1 % and the gain by at most 0.11 dB at any code, and the bandwidth
 and low corner by less than 1 %. Taking the diode load off vp moved RB by
-at most 0.4 % and the gain by at most 0.04 dB more at tt_027C_1v80 and
-ss_085C_1v62 (crossover attempts below), which were the corners run.
+at most 0.5 % more and the gain by at most 0.05 dB more at the four
+corners (crossover attempts below). From a supply ramp (``bblna_powerup``)
+the outputs reach VCM within 0.9 to 1.3 mV at the four corners.
 
 ==============  ===============  ===============  ===============  ===================  ===================  ===================
 Corner          RB code 0, Ω     RB code 4, Ω     RB code 7, Ω     Gain code 0, dB      Gain code 4, dB      Gain code 7, dB
