@@ -1262,4 +1262,11 @@ Wake-up and error after FS at tt, µs, mV    1.66 / 11.4                1.66 / 1
 Attempt 2 meets the crossover with 54.6 dB of loop gain at its worst
 corner and keeps every other figure. Its CM margin fell from about 90° to
 54.8°, set by the mixer side closed at code 7, where the loop crosses over
-at 1.8 MHz and XCVP's pole adds its phase.
+at 1.8 MHz and XCVP's pole adds its phase. The crossover row is held at the
+nominal device. Ten mismatch samples of ``stability`` spread the crossover
+over 287 to 382 kHz at ss_n40C_1v62, with one sample below 0.3 MHz, and
+over 303 to 371 kHz at ss_085C_1v62. The loop gain spread over 44.6 to
+54.8 dB and the CM margin stayed at 54° or more. Attempt 1 gave 37 to
+56 kHz and 30.4 to 34.9 dB in the same samples at ss_n40C_1v62. An error
+pair of twice the width raised the nominal crossover by 5 % and lost the
+operating point in two of the ten samples, so it was not kept.
