@@ -80,7 +80,7 @@ alter vclkp dc = 0
 alter vclkn dc = $vdd_s
 
 * ---- clock running through power-down and its end ----
-* A 5 ps ceiling resolves the gap to well under 1 ps
+* A 5 ps ceiling, half that of phases.sp
 tran 2p 22n 0 5p
 let half   = mean(v(VDD)) / 2
 let period = 797.87e-12
@@ -92,7 +92,7 @@ let pd_stop  = 5 * period
 meas tran i_pd avg i(VIBLOCK) from=$&pd_start to=$&pd_stop
 let pd_clock_current_ua = i_pd * 1e6
 
-let pd_gate_max_v = 0
+let pd_gate_max_v = -1
 foreach k 0 1 2 3 4 5 6 7
   meas tran gate_max$k max v(xcore.g$k) from=0 to=$&pd_fall
   if gate_max$k > pd_gate_max_v
@@ -137,9 +137,10 @@ foreach k 0 1 2 3 4 5 6 7
     end
     let next_t = 1
     let next_k = -1
+    let after = rise_t + 1e-12
     foreach j 0 1 2 3 4 5 6 7
       let up_t = -1
-      meas tran up_t when v(xcore.g$j)=$&half rise=1 from=$&rise_t
+      meas tran up_t when v(xcore.g$j)=$&half rise=1 from=$&after
       if up_t > 0
         if up_t < next_t
           let next_t = up_t

@@ -11,9 +11,9 @@ VPD      PD        0   dc {vdd} pulse({vdd} 0 4.78722n 100p 100p 1 2)
 
 * ---- fs count ----
 * FCLK is parked high in power-down. clkgen's first falling edge comes
-* 1.4 to 2.5 ns after PD falls over the four corners (wake_start,
-* fclk_delay_ns), so the source falls 2 ns after PD.
-VFCLK    fclk      0   dc {vdd} pulse({vdd} 0 6.81222n 50p 50p 1.54574n 3.19148n)
+* 1.8 to 2.9 ns after PD falls over the four corners (wake_start,
+* fclk_delay_ns), so the source falls 2.4 ns after PD.
+VFCLK    fclk      0   dc {vdd} pulse({vdd} 0 7.21222n 50p 50p 1.54574n 3.19148n)
 
 * ---- timer ----
 Xtimer   PD fclk pdi pdb fs fsb VDD 0 wake_timer
