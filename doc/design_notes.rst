@@ -981,3 +981,151 @@ which took the noise figure at ss_085C_1v62 to 10.13 dB. The kept design
 reads −17.9 dBm at its worst corner. The load's noise referred to the
 gm-cell input limits the degeneration, so a further step needs a
 lower-noise gm stage or less BBLNA swing at the same gain.
+
+6.3 Clock gating and wake timer
+-------------------------------
+
+In power-down clkgen holds every switch gate of the mixer core low, and
+nothing in clkgen, the core or the wake timer draws more than leakage,
+whether the 4fs clock runs or not. The first stage of each input buffer
+is a stacked inverter whose outer devices PD opens. A keeper then parks
+the CK chain with clkp1 high and the CKB chain with clkn1 low, so that
+the two chains sit at opposite levels and the cross pairs at stages 2
+and 3 agree. A running clock then moves only the gates of the first
+stage. Each chain carries the other chain's keeper as an idle dummy, so
+the two chains load alike.
+
+The ring is left with clkn3 low and the retiming flops with clkp3 high.
+Keepers on PDB hold the nodes that the stopped clocks would leave
+floating. The power-down state is listed below.
+
+==============================  ===========  ==========================================
+Node                            Level        Held by
+==============================  ===========  ==========================================
+clkp1, clkp2, clkp3, CK         1, 0, 1, 0   keeper on clkp1, then the chain
+clkn1, clkn2, clkn3, CKB        0, 1, 0, 1   keeper on clkn1, then the chain
+ring1_qb, ring2_qb              1, 1         keepers (ring x and y are static)
+late1_y, late2_y, late_q        1, 1, 0      keepers (late x is static)
+sync, odd and even enables      0            keepers on x or qb, then the chain
+W0 to W7                        0            the enable device of each NAND3
+FCLK                            1            ring2_q
+switch gates g0 to g7           0            the core's shapers, with every W low
+==============================  ===========  ==========================================
+
+When PD falls the clock restarts, perhaps from a runt edge, while the
+windows stay shut. A flop on FCLK samples PDB, a flop on clkn3 samples
+that and opens the odd windows, and a flop on clkp3 opens the even ones.
+The enables therefore change on the same edges that move the ring and the
+retiming flops, and the first window of each kind opens as it would in
+normal operation, ahead of its clock half. The first pulse is whole, and
+every later one follows in order. FCLK is now taken from ring2_q, which
+drives only two decode gates and no part of the ring's own loop. At tt
+the enable flops, keepers and NAND3 decode add about 14 µA to the clock
+current, the stacked first stage 8 µA and the longer W drivers 3 µA.
+
+The wake timer buffers PD into PDI and PDB and makes FS and FSB, each
+through a tapered chain of three or four inverters sized for 2 pF. The
+window is counted by a ripple counter of ten static master-slave flops
+(wake_flop), which keep their state with the clock stopped through normal
+operation. The counter is cleared in power-down and counts the falling
+edges of FCLK, which is parked high until two 4fs cycles after PD falls,
+so the enable needs no flop of its own. Stage 1 is clocked from q0, so
+the count starts at 1 and the last stage rises after 511 edges, which
+with the restart of FCLK and the ripple gives a window of 512 fs cycles.
+One stage more or less gives 1024 or 256. The last stage stops the count
+clock, and FS falls with it.
+
+The figures below are from ``signoff sim signoff/wake.toml wake_start``
+and ``wake_window`` at each corner with ``--samples 0``. The currents are
+those of clkgen, the core and the timer together, with PD high. The
+static figure is the larger of the two operating points with the clock
+parked low and high, and the running figure the mean over three clock
+periods of the transient.
+
+================  =========  =======  ========  ==========  ========  ==========  =========
+Corner            Gap after  Order    First     Gate max    Static    Running     Window
+                  PD, ps              pulse,    in PD, V    current,  current,    fs cycles
+                                      ns                    µA        µA
+================  =========  =======  ========  ==========  ========  ==========  =========
+tt_027C_1v80      52.21      1        4.89      2.1e-7      0.028     0.101       511.88
+ss_n40C_1v62      75.00      1        5.97      1.3e-9      0.0005    0.071       512.82
+ss_085C_1v62      86.79      1        5.91      4.7e-7      0.051     0.146       512.69
+ff_n40C_1v98      46.06      1        4.75      5.0e-8      0.010     0.059       511.56
+ff_085C_1v98      43.47      1        4.79      8.4e-5      9.78      9.88        not run
+================  =========  =======  ========  ==========  ========  ==========  =========
+
+The least gap after PD falls matches the steady gap of the phases bench
+within 0.5 ps, the first pulses included. In the window bench FCLK comes
+from a source that falls 2.4 ns after PD, and wake_start finds the real
+first fall 1.82 ns (ff_n40C_1v98) to 2.88 ns (ss_n40C_1v62) after PD, so
+the window at ss_n40C_1v62 is about 0.15 cycles longer than shown. The
+control edges into 2 pF are 1.3 to 2.7 ns from 10 to 90 %.
+
+At ff_085C_1v98 the core alone leaks 7.95 µA, clkgen 1.73 µA and the
+timer 0.05 µA, against a share of 2.5 µA. The pfet_01v8 at L = 0.15 µm
+leaks 52 nA a µm there with 1.98 V across it, against 2.5 nA at 0.18 µm
+and 5 pA at 0.25 µm, while the nfet leaks 47 pA. The core's final drivers
+hold 160 µm of such PMOS off whenever the gates are low. The timer's
+PMOS are therefore at 0.18 µm, its keepers at 0.25 µm, and the W drivers
+of clkgen at 0.18 µm, which took clkgen from 2.90 to 1.73 µA and the
+timer from 2.35 to 0.05 µA. The share needs a supply header for the core
+and the clock path, as the plan foresees.
+
+Normal operation keeps its rows. The phases bench and a copy of it that
+also reads the clock duty at half supply gave the figures below, before
+and after, at ``--samples 0``.
+
+================  ==================  ==================  ===============
+Corner            Gap, ps             CK / CKB duty, %    CK/CKB skew, ps
+                  before / after      after               after
+================  ==================  ==================  ===============
+tt_027C_1v80      51.23 / 52.45       50.11 / 50.04       3.4
+ss_n40C_1v62      75.54 / 75.12       50.46 / 49.78       7.7
+ss_085C_1v62      85.27 / 86.90       49.85 / 50.33       5.8
+ff_n40C_1v98      45.48 / 46.21       49.44 / 50.69       6.7
+sf_n40C_1v98      37.99 / 39.40       49.96 / 50.22       3.0
+================  ==================  ==================  ===============
+
+The same duty reading gave 50.26, 50.33, 50.00, 49.55 and 50.17 % for CK
+before, in the order of the table, matching section 3.3. Its CKB figures
+do not match that table's, so the CKB column is read only against itself.
+The clock current at tt rose from 1372.4 to 1397.6 µA, 45 µW.
+
+The counter miscounted at first
+    Both latches of the first flop were cleared through NOR gates, and a
+    stage whose clock was high in power-down left its slave holding the
+    master's forced low, so Q rose as the reset let go. FS fell 1 ns after
+    PD. The master is now forced high through a NAND on RB and the slave
+    low, which is consistent at either clock level.
+
+Stages toggled on the falling clock
+    With one local inverter the slow edge from the stage before kept both
+    latches open at once, and the toggle raced through. At ff_n40C_1v98 the
+    slave's keeper, still on while the slave opened, flipped the master
+    instead, and stage 8 never toggled. Each flop now sharpens both clock
+    phases, and its keepers are long and weak and let go on the raw clock,
+    ahead of their latch's gate.
+
+A false toggle at loose tolerances
+    With reltol = 5e-3 and trtol = 14 the ripple counter took a coupling
+    bump for an edge and the window came out at 218 cycles. The window
+    bench runs at the default tolerances.
+
+CK duty moved by 0.85 % with the stacked first stage
+    With both stacks at twice the width of the old inverter the duty at tt
+    was 51.1 % on CK and 49.0 % on CKB. A PMOS enable twice as wide as the
+    clock device restored it. Wider stacks and other ratios, tried on
+    the same copy of the phases bench, narrowed some corners and widened
+    others. The spread kept leaves CK at 49.44 % at ff_n40C_1v98, 0.11 %
+    below the old figure and 0.06 % outside the budget.
+
+The stopped clock still set the time step
+    A pulse source altered to a constant level keeps its breakpoints, and
+    the clock sources held the step to 30 ps through a run of the timer.
+    A delay beyond the run removes them. The counting was in any case too
+    dear beside the 4fs clock, about 5 minutes a corner, so the window is
+    counted on the timer alone in its own bench.
+
+The wake benches take about 45 s (wake_start) and 90 s (wake_window) of
+CPU a corner. Neither runs with mismatch samples, and the entry into
+power-down is not checked.
