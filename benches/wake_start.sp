@@ -20,8 +20,9 @@ VPD      PD        0   dc {vdd} pulse({vdd} 0 4.78722n 100p 100p 1 2)
 * ---- blocks ----
 Xtimer   PD fclk pdi pdb fs fsb vdd_block 0 wake_timer
 Xclk     CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 fclk pdi pdb vdd_block 0 clkgen
+Xhdr     pdi vdd_block vdd_core 0 pd_header
 Xcore    CK CKB W0 W1 W2 W3 W4 W5 W6 W7 RFP RFN BB0 BB1 BB2 BB3 BB4 BB5 BB6
-+        BB7 vdd_block 0 mixer_core
++        BB7 vdd_core 0 mixer_core
 
 * ---- control net loads ----
 * Switch gates of the rest of the macro

@@ -174,6 +174,10 @@ XFNSP diodep    settle    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=
 XFPNN gnn       boostf    VDD       VDD sky130_fd_pr__pfet_01v8 L=1    W=40  nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.3
 XFNDN gnn       gnn       dioden    VSS sky130_fd_pr__nfet_01v8 L=0.5  W=5   ad=1.45 as=1.45 pd=10.6 ps=10.6
 XFNSN dioden    settle    VSS       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Outside the window each diode's source is tied to its gate, so it
+* cannot float and drift after the window closes or in power-down.
+XFTP  diodep    settleb   gnp       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFTN  dioden    settleb   gnn       VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Closing the window lifts the NMOS gates by about 6 mV, mostly through
 * XFPNP's gate step, and the loop would drive vp 50 mV off to correct it

@@ -1617,3 +1617,79 @@ The stopped clock still set the time step
 The wake benches take about 45 s (wake_start) and 90 s (wake_window) of
 CPU a corner. Neither runs with mismatch samples, and the entry into
 power-down is not checked.
+
+6.4 Supply switch of the mixer core
+-----------------------------------
+
+The first integrated run in power-down drew 10.7 µA at ff_085C_1v98
+against the 5 µA limit (``pd_current`` at that corner). The drawn core's
+final drivers and their pull-down stage hold 160 µm and 20 µm of
+L = 0.15 µm PMOS off while the switch gates sit low, and that PMOS leaks
+about 52 nA/µm at 1.98 V and 85 °C, so the core alone drew 7.95 µA. The
+clock generator's lengthened drivers and the wake timer's long PMOS had
+already taken 2.5 µA off (section 6.3).
+
+The core therefore runs from ``vdd_core`` behind ``pd_header``, a
+2000 µm PMOS switch at L = 0.25 µm with 18 pF of MIM decoupling, which
+PDI opens in power-down. L = 0.25 µm leaks about 5 pA/µm there, so the
+switch adds 1.4 nA. The macro then draws 2.73 µA at ff_085C_1v98, of which
+1.84 µA is the clock generator, 0.84 µA the four BBLNAs and 0.05 µA the
+wake timer. The switch's own buffer has long PMOS for the same reason.
+The core keeps its drawn layout, and the phases benches, which hold the
+core on its own supply, are unchanged. The wake_start bench holds the
+switch, so the first pulses after PD falls are read with the core's
+supply rising behind it.
+
+6.5 Power-down current and wake-up of the macro
+-----------------------------------------------
+
+Two command benches of ``wakefront/wake.py`` hold the whole top. The
+``pd_current`` bench finds the operating point in power-down with the
+clock held low and held high, each from Newton iteration, gmin or source
+stepping with the transient fallback turned off, and runs eight fs
+periods with the clock running. It prints the worst of the three. The
+``wake`` bench starts from the operating point in power-down and releases
+PD after 100 ns. The 4fs clock is held, so the mixer core rests in its
+state at PD exit with every switch gate held low by its own drivers, and
+a stand-in at fs drives the wake timer's count in place of clkgen's FCLK.
+A 4.9 MHz tone of 1 mV is applied across each baseband pair through
+2.2 kΩ in the 3fs pattern. The bench reads every node of the bias block,
+the BBLNAs and the gm-cells, averaged over one tone period, against its
+value at the end of the run, and the tone at I and Q in windows of one
+tone period, and prints the later of the last time a node is more than
+20 mV off and the last time the tone is more than 1 dB off. The drift of
+the nodes over the last microsecond is printed as well, so that a run too
+short to define the final values fails its own row.
+
+Failures met while the benches were brought up are listed below.
+
+The operating point in power-down did not converge
+    The stand-in count reached a net inside the top's copy that nothing
+    drove, and the matrix was singular. The stand-in now drives the net
+    of the copy by its full name.
+
+Floating nodes set the wake-up time
+    The source of each BBLNA gate diode and of the bias block's NBIAS copy
+    floated once the window closed and drifted for microseconds, and the
+    bench read 3.5 to 3.8 µs. Each is now held outside the window: the
+    BBLNA diode's source is tied to its gate, and the bias block has a
+    weak pull-up on the copy's source.
+
+PD shorted to the buffered PD
+    The top named the wake timer's buffered output ``pd``, which SPICE
+    reads as the pin PD, so the buffer drove the pin. The buffered net is
+    ``pdi``.
+
+Counting the window at fs cost 9 CPU-minutes a corner
+    Most of the run is spent in the ripple counter's first stages while
+    the analog blocks hardly move. Device bypass takes a third off and
+    moved the tone at I by 0.17 dB and its settle time by 20 ns at tt.
+
+Steady-state runs opened with a DC restore of the RF side
+    With the clock stopped, the operating point left the RF side at
+    0.07 V on its switches' leakage, so the powered-up runs opened with a
+    restore of the 1 nF centre tap, which the fast common-mode loop
+    answered at full swing. The BBLNA outputs went to 1.79 V for tens of
+    nanoseconds, the gm-cells cut off, and the tester read S11 2 dB higher
+    than the circuit. The frontend bench and the on-power run hold the
+    centre tap at 0.35 V for the operating point.

@@ -16,8 +16,10 @@ review of the first release on transistors, which ran CI in a fresh clone and
 a deck of its own, added cases R2 to R8, and the drawing of the core added R9
 and R10. A review of the whole release, which also ran the model bench with
 the codes forced and a deck of its own on the extracted core, added R11 to
-R15. Each finding is listed with its failing case, its fix and the test
-or run that covers it. The last column says whether that test exists in
+R15. A review of the plan for the power-down mode and the wake-up
+detector added P1 to P5, and a review of the trim-at-test release added
+R16 to R20. Each finding is listed with its failing case, its fix and the
+test or run that covers it. The last column says whether that test exists in
 this release or is still to come, and open items stand in ``signoff/pending``.
 
 .. list-table::
@@ -235,3 +237,68 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        the bench, and both stated in the datasheet's operating conditions.
      - Exists: frontend and model at every corner; pytest of the balun
        network.
+   * - R12
+     - high
+     - One BBLNA in eight left its working point under mismatch at
+       ss_n40C_1v62, both outputs 0.16 V below VCM, because the common-mode
+       loop had 13 to 22 dB of gain, and the model bench's node screen had
+       been widened to 0.25 V.
+     - The common-mode loop is rebuilt on NMOS diode level shifters at a
+       defined current with an error pair that drives vp without a diode
+       load, 55 to 60 dB of loop gain. The node screen is 0.1 V, the
+       headroom.
+     - Exists: cm_hold in signoff/cm_loop.toml, every output within 50 mV
+       of VCM at every code in 30 samples at tt_027C_1v80, ss_n40C_1v62 and
+       ff_n40C_1v98; stability cm_loop_gain_db.
+   * - R17
+     - high
+     - The common-mode loop crossed over at 4.8 to 63 kHz and settled in
+       about 65 µs, because its translation ran on a weak-inversion sense
+       current of 0.27 to 27 nA.
+     - The translation runs at 1.25 µA and the error pair at 10 µA, the
+       loop crosses over at 0.35 to 0.65 MHz, and a fast-settle window of
+       512 fs cycles after PD falls bypasses the slow gate-bias resistors
+       and precharges the loop.
+     - Exists: cm_crossover and cm_margin_settle in signoff/cm_loop.toml;
+       wake_time in signoff/wake.toml at the four sign-off corners.
+   * - R19
+     - medium
+     - The gm-cell weight's sigma sat at the 1 % budget, set by the tail
+       current ratio.
+     - The tails have four times their area at the same W/L, with the PBIAS
+       diode scaled alike. The sigma fell by 20 to 30 %, and the input pair
+       and degeneration now set most of it.
+     - Exists: fs_rejection_mismatch at tt in signoff/wakefront.toml and
+       fs_rejection_mismatch_ss at ss_n40C_1v62 in signoff/gm_match.toml;
+       gm_weight at the four corners, which both gm-cell faults fail.
+   * - P2
+     - high
+     - Leakage in power-down: an always-on domain and the off PMOS of the
+       drivers exceed 1 µA at ff_085C_1v98, and a transient cannot reach
+       the leakage steady state.
+     - Every current path is cut and every node held at a rail in
+       power-down, and the current is read from operating points that must
+       converge without a transient fallback, at each static clock level,
+       and from a transient with the clock running. The supply header of
+       the clock path is left to the logic's supplies.
+     - Exists: pd_current and pd_current_hot in signoff/wake.toml, and the
+       clock-gate fault, which must fail pd_current.
+   * - P3
+     - high
+     - A whole-front-end wake run costs about 68 CPU-minutes a corner.
+     - The wake_time bench runs the bias, BBLNAs, gm-cells, the static
+       mixer core and the wake timer without the 4fs clock, with the count
+       from a stand-in at fs. The whole front end with the clock and an RF
+       tone is the record ``make full_wake``.
+     - Exists: wake_time at the four corners; the record in the
+       datasheet, section 13.
+   * - P5
+     - medium
+     - Slow nodes on wake-up (CMFB bias filter, GBIAS under 34 pF of
+       couplings, gm_w071 gate RC of 4.7 µs), undefined power-down states,
+       and the DC restore into the centre-tap capacitor.
+     - Every node has a stated power-down state, the baseband nodes are
+       clamped to VSS, and the window closes the fast-settle switches on
+       every slow node. The centre tap is bounded at 1 nF.
+     - Exists: wake_time and wake_settled at the four corners; the whole
+       front-end record with the 1 nF centre tap.

@@ -26,3 +26,34 @@ def test_malformed_top_fails(tmp_path, monkeypatch, text, message):
     monkeypatch.setattr(frontend, "TOP", top)
     with pytest.raises(WaveformError, match=message):
         frontend.split_top()
+
+
+def test_switched_block_counts_in_its_switch():
+    subckt, ports, instances = frontend.split_top()
+    assert "xmix" not in instances and "xhdr" in instances
+    core = [line for line in subckt if line.lower().startswith("xmix")]
+    assert len(core) == 1 and "vdd_core" in core[0].split()
+
+
+def test_closed_window_ties_the_blocks_and_frees_the_timer():
+    subckt, _, _ = frontend.split_top(window_closed=True)
+    timer = [line for line in subckt if line.split()[-1] == "wake_timer"][0].split()
+    assert "fs_timer" in timer and "fsb_timer" in timer and "fs" not in timer
+    assert "Vfs_closed fs VSS 0" in subckt
+    assert any(line.startswith("Vfsb_closed fsb vdd_xwt") for line in subckt)
+
+
+def test_closed_window_needs_a_timer(tmp_path, monkeypatch):
+    top = tmp_path / "wakefront.spice"
+    top.write_text(".subckt wakefront A VDD VSS\nX1 A VDD VSS cell\n.ends\n")
+    monkeypatch.setattr(frontend, "TOP", top)
+    with pytest.raises(WaveformError, match="no wake_timer"):
+        frontend.split_top(window_closed=True)
+
+
+def test_block_without_any_supply_fails(tmp_path, monkeypatch):
+    top = tmp_path / "wakefront.spice"
+    top.write_text(".subckt wakefront A VDD VSS\nX1 A vdd_other VSS cell\n.ends\n")
+    monkeypatch.setattr(frontend, "TOP", top)
+    with pytest.raises(WaveformError, match="no VDD"):
+        frontend.split_top()

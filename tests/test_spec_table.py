@@ -52,3 +52,26 @@ def test_a_row_without_figures_fails(tmp_path):
     write_run(tmp_path, drop="noise_figure")
     with pytest.raises(spec_table.TableError, match="noise_figure"):
         spec_table.build(spec_table.CONFIGS, tmp_path)
+
+
+def test_own_rows_put_the_leakage_corner_apart(tmp_path):
+    for name, (config, values_path) in spec_table.OWN_CONFIGS.items():
+        path = tmp_path / values_path
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with path.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["row", "where", "value", "unit", "netlist"])
+            for row in spec_table.rows_of(config):
+                for corner in row.get("corners", spec_table.CORNERS):
+                    if "samples" in row:
+                        for sample, value in enumerate((3.0, 1.0, 2.0), start=1):
+                            writer.writerow([row["name"], f"{corner} sample {sample}", value, "", "x"])
+                    else:
+                        writer.writerow([row["name"], corner, 4.0, "", "x"])
+    table = spec_table.build(spec_table.OWN_CONFIGS, tmp_path)
+    rows = {line[0]: line for line in table}
+    assert rows["pd_current_hot (ff_085C_1v98)"][8] == "4"
+    assert rows["pd_current_hot (ff_085C_1v98)"][4:8] == ["", "", "", ""]
+    # cm_hold is a maximum row, so its greatest sample is shown
+    assert rows["cm_hold"][4] == "3 (worst of 3)"
+    assert "Other corner" in spec_table.rst(table, "a test run", "Other corner")

@@ -131,4 +131,28 @@ def test_settling_nodes_cover_the_blocks():
     subckt, _, _ = wake.split_top()
     nodes = wake.settling_nodes(subckt)
     assert "xdut.vcm" in nodes and "xdut.xbias.pgate" in nodes and "ip" in nodes
-    assert not any(node.endswith((".pd", ".fs", ".pdb", ".fsb")) for node in nodes)
+    assert not any(node.endswith((".pdi", ".fs", ".pdb", ".fsb")) for node in nodes)
+
+
+# ---------------------------------------------------------------- window
+def test_window_end_is_the_last_fall():
+    time = np.arange(10) * 1e-9
+    fs = np.array([1.8, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 0])
+    assert wake.window_end(time, fs, 1.8) == pytest.approx(7e-9)
+
+
+@pytest.mark.parametrize("fs", [np.full(10, 1.8), np.zeros(10)])
+def test_window_that_never_closes_or_never_opens_fails(fs):
+    with pytest.raises(WaveformError, match="FS did not fall"):
+        wake.window_end(np.arange(10) * 1e-9, fs, 1.8)
+
+
+def test_window_count_is_read_from_the_timer():
+    assert wake.wake_window_cycles() in (256, 512, 1024)
+
+
+def test_missing_window_count_fails(tmp_path, monkeypatch):
+    (tmp_path / "wake_timer.spice").write_text("* no count here\n")
+    monkeypatch.setattr(wake, "CELLS", tmp_path)
+    with pytest.raises(WaveformError, match="N = count"):
+        wake.wake_window_cycles()

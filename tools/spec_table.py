@@ -26,6 +26,13 @@ CONFIGS = {
     "phases_sf":   ("signoff/phases_sf.toml", "build/signoff/phases_sf/spec/values.csv"),
 }
 
+# the project's own rows beyond the specification
+OWN_CONFIGS = {
+    "wake":        ("signoff/wake.toml", "build/signoff/wake/spec/values.csv"),
+    "cm_loop":     ("signoff/cm_loop.toml", "build/signoff/cm_loop/spec/values.csv"),
+    "gm_match":    ("signoff/gm_match.toml", "build/signoff/gm_match/spec/values.csv"),
+}
+
 # where each bench's figures come from
 SOURCES = {
     "frontend":    "extracted core",
@@ -34,6 +41,9 @@ SOURCES = {
     "model":       "model",
     "stability":   "schematic",
     "startup":     "schematic",
+    "pd_current":  "extracted core",
+    "wake":        "extracted core",
+    "wake_start":  "extracted core",
 }
 
 
@@ -120,8 +130,8 @@ def build(configs, base):
     return table
 
 
-def rst(table, run):
-    header = ["Row", "Limit", "Unit", "Source"] + CORNERS + ["Crossing"]
+def rst(table, run, last="Crossing"):
+    header = ["Row", "Limit", "Unit", "Source"] + CORNERS + [last]
     widths = [max(len(str(line[index]) or "–") for line in table + [header])
               for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -134,8 +144,8 @@ def rst(table, run):
     return "\n".join(lines) + "\n"
 
 
-def markdown(table):
-    header = ["Row", "Limit", "Unit", "Source"] + CORNERS + ["Crossing"]
+def markdown(table, last="Crossing"):
+    header = ["Row", "Limit", "Unit", "Source"] + CORNERS + [last]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(text) for text in line) + " |" for line in table]
     return "\n".join(lines) + "\n"
@@ -147,16 +157,19 @@ def main():
     parser.add_argument("--out", default="doc/characteristics.rst")
     parser.add_argument("--markdown", action="store_true", help="print the README's table instead")
     parser.add_argument("--base", default=str(ROOT), help="the clone whose build/ holds the run")
+    parser.add_argument("--own", action="store_true",
+                        help="the project's own rows, with other corners in the last column")
     arguments = parser.parse_args()
+    configs, last = (OWN_CONFIGS, "Other corner") if arguments.own else (CONFIGS, "Crossing")
     try:
-        table = build(CONFIGS, arguments.base)
+        table = build(configs, arguments.base)
     except TableError as error:
         print(f"spec_table: {error}", file=sys.stderr)
         return 1
     if arguments.markdown:
-        sys.stdout.write(markdown(table))
+        sys.stdout.write(markdown(table, last))
     else:
-        (ROOT / arguments.out).write_text(rst(table, arguments.run))
+        (ROOT / arguments.out).write_text(rst(table, arguments.run, last))
     return 0
 
 

@@ -90,7 +90,7 @@ TWO_TONE_STEP_S = 1e-9
 
 
 # The baseband deck runs powered up, so the wake timer's nets are tied.
-POWERED_UP = {"pd": "VSS", "fs": "VSS", "pdb": "VDD", "fsb": "VDD"}
+POWERED_UP = {"pdi": "VSS", "fs": "VSS", "pdb": "VDD", "fsb": "VDD"}
 
 
 class NotWorking(WaveformError):
@@ -124,7 +124,7 @@ def baseband_subckt():
         tokens = line.split()
         if tokens and tokens[0].lower() == ".ends":
             break
-        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() not in ("clkgen", "mixer_core", "wake_timer"):
+        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() not in ("clkgen", "mixer_core", "wake_timer", "pd_header"):
             body.append(" ".join(POWERED_UP.get(token, token) for token in tokens))
     kinds = [line.split()[-1].lower() for line in body]
     for kind, count in (("bblna", 4), ("gm_w100", 2), ("gm_w071", 4), ("iq_load", 1), ("bias", 1)):

@@ -37,6 +37,12 @@ TESTER_SETTLE_S = 12 * PERIOD_S
 TESTER_S        = 24 * PERIOD_S
 TONE_DBM       = -55.0       # a tone; small-signal, so third-order products stay off the image bins
 OUTPUT_LOAD_F  = 0.5e-12
+# With the clock stopped the operating point leaves the RF side on its
+# switches' leakage, near 0.07 V, so every run would open with a DC
+# restore of the 1 nF centre tap that the BBLNAs answer at full swing.
+# The centre tap is held at the baseband common mode for the operating
+# point instead, where the running switches keep it.
+RF_DC_V        = 0.35
 # KLU, a 20 ps step ceiling and the looser tolerances below take 60 % off
 # the run time and move S11 by 0.05 dB and the gains by less than 0.01 dB
 # against the sparse solver at 10 ps and reltol 1e-3. Device bypass, which
@@ -80,11 +86,19 @@ def tone_amplitude():
 
 
 # ---------------------------------------------------------------- top with split supplies
-def split_top():
+# A powered-up top whose fast-settle window has closed: the wake timer's FS
+# and FSB drive nets of their own, and the blocks take FS low.
+WINDOW_CLOSED = {"fs": "fs_timer", "fsb": "fsb_timer"}
+SWITCHED_SUPPLIES = {"vdd_core"}
+
+
+def split_top(window_closed=False):
     """The top with one supply pin for each instance, for per-block current.
 
     The instances and their wiring are those of cells/wakefront.spice; only the
-    VDD pin of each is brought out separately.
+    VDD pin of each is brought out separately. With ``window_closed`` the
+    blocks see the fast-settle window closed whatever state the wake timer's
+    count starts in, as after every wake-up.
     """
     lines = join_continuations(TOP.read_text())
     headers = [index for index, line in enumerate(lines)
@@ -92,6 +106,7 @@ def split_top():
     if len(headers) != 1:
         raise WaveformError(f"{TOP}: expected one .subckt wakefront, found {len(headers)}")
     header = headers[0]
+    timer_supply = None
     instances = []
     body = []
     for line in lines[header + 1:]:
@@ -102,13 +117,24 @@ def split_top():
             name = tokens[0].lower()
             nodes = ["vdd_" + name if token.upper() == "VDD" else token for token in tokens[1:-1]]
             if "vdd_" + name not in nodes:
+                # a block behind a supply switch counts in the switch's current
+                if any(token.lower() in SWITCHED_SUPPLIES for token in tokens[1:-1]):
+                    body.append(line)
+                    continue
                 raise WaveformError(f"{TOP}: instance {tokens[0]} has no VDD pin")
             instances.append(name)
+            if window_closed and tokens[-1].lower() == "wake_timer":
+                nodes = [WINDOW_CLOSED.get(node.lower(), node) for node in nodes]
+                timer_supply = "vdd_" + name
             body.append(" ".join([tokens[0]] + nodes + [tokens[-1]]))
         elif tokens and not tokens[0].startswith("*"):
             raise WaveformError(f"{TOP}: line is not an instance: {line}")
     if not instances:
         raise WaveformError(f"{TOP}: no instances")
+    if window_closed:
+        if timer_supply is None:
+            raise WaveformError(f"{TOP}: no wake_timer instance")
+        body += ["Vfs_closed fs VSS 0", f"Vfsb_closed fsb {timer_supply} 0"]
     ports = lines[header].split()[2:]
     ports = [port for port in ports if port.upper() != "VDD"] + ["vdd_" + name for name in instances]
     subckt = [".subckt wakefront_bench " + " ".join(ports)] + body + [".ends wakefront_bench"]
@@ -117,7 +143,7 @@ def split_top():
 
 # ---------------------------------------------------------------- deck
 def write_deck(run, folder, vdd, header, netlist):
-    subckt, ports, instances = split_top()
+    subckt, ports, instances = split_top(window_closed=True)
     amplitude = tone_amplitude()
 
     lines = [f"* frontend {run.name} run, trim code {run.code}",
@@ -166,6 +192,7 @@ def write_deck(run, folder, vdd, header, netlist):
 
     saved = SAVED + [f"i(v{name})" for name in instances]
     lines += [
+        f".ic v(ctap)={RF_DC_V:g}",
         f".options {OPTIONS}",
         ".save " + " ".join(saved),
         f".tran 5p {run.stop_s + 100e-12:.12g} 0 {MAX_STEP_S:.4g}",

@@ -18,7 +18,7 @@ import numpy as np
 
 from . import FS_HZ, balun, trim
 from .blocks import echoed, join_continuations, run_deck, signoff_environment
-from .frontend import CLOCK_EDGE_S, CLOCK_PERIOD_S, split_top
+from .frontend import CLOCK_EDGE_S, CLOCK_PERIOD_S, RF_DC_V, split_top
 from .waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,6 +45,10 @@ PD_FALL_S       = 100e-9
 WAKE_RUN_S      = 6e-6
 DRIFT_SPAN_S    = 1e-6
 WAKE_MAX_STEP_S = 10e-9
+# Device bypass takes a third off the run, most of which is spent counting
+# the window while the analog blocks hardly move. At tt it moved the tone
+# at I by 0.17 dB and its settle time by 20 ns.
+WAKE_OPTIONS    = "klu bypass=1"
 # The differential tone across each baseband pair, behind the mixer's
 # source resistance of 1.1 kohm a node, about 1 mV a pair.
 TONE_V          = 1e-3
@@ -75,7 +79,7 @@ LOOK_PERIODS    = 3
 
 # Blocks whose nodes must settle, and nets that are not analog nodes
 SETTLING_CELLS  = ("bias", "bblna", "gm_w100", "gm_w071")
-CONTROL_NETS    = {"pd", "pdb", "fs", "fsb", "vdd", "vss", "0", "trim0", "trim1", "trim2"}
+CONTROL_NETS    = {"pdi", "pdb", "fs", "fsb", "vdd", "vss", "0", "trim0", "trim1", "trim2"}
 
 
 # ---------------------------------------------------------------- netlist pieces
@@ -308,7 +312,7 @@ def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
                f"tran {GRID_S:.6g} {stop:.6g} 0 {WAKE_MAX_STEP_S:.4g}",
                "linearize",
                "wrdata wake.dat " + " ".join(saved)]
-    body += [".options klu", ".save " + " ".join(saved)]
+    body += [f".options {WAKE_OPTIONS}", ".save " + " ".join(saved)]
     return deck_text("wake-up from power-down, stand-in fs count", header, netlist, body, control), saved
 
 
@@ -337,21 +341,15 @@ def wake_window_cycles():
     return int(counts[0])
 
 
-def on_power(subckt, ports, instances, vdd, header, netlist, base):
+def on_power(vdd, header, netlist, base):
     """Supply power with PD low and the clock running, fast-settle switches open.
 
     The blocks take FS low from the bench, so the power is that after the
     window whatever state the wake timer's count starts in.
     """
-    body = []
-    for line in subckt:
-        tokens = line.split()
-        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() == "wake_timer":
-            tokens = [{"fs": "fs_timer", "fsb": "fsb_timer"}.get(token.lower(), token) for token in tokens]
-            line = " ".join(tokens)
-        body.append(line)
-    body += ["Vfs xdut.fs 0 0", f"Vfsb xdut.fsb 0 {vdd}"]
-    body += rf_and_clock(vdd, True) + top_instance(ports, instances, vdd, "0")
+    subckt, ports, instances = split_top(window_closed=True)
+    body = subckt + rf_and_clock(vdd, True) + top_instance(ports, instances, vdd, "0")
+    body.append(f".ic v(ctap)={RF_DC_V:g}")
     saved = [f"i(v{name})" for name in instances]
     stop = ON_SETTLE_S + ON_MEASURE_S
     control = [NO_TRANSIENT_OP, f"tran 5p {stop + 100e-12:.6g} 0 {ON_MAX_STEP_S:.4g}",
@@ -436,7 +434,7 @@ def wake_time(header, netlist, base, vdd):
 
     # power-down current at the start of the run, and the on-power
     pd_ua = sum(-data[f"i(v{name})"][0] * 1e6 for name in instances)
-    on_mw = on_power(subckt, ports, instances, vdd, header, netlist, base)
+    on_mw = on_power(vdd, header, netlist, base)
     look = LOOK_PERIODS / SLCK_HZ
     average = on_mw * 1e3 * (wake + look) / CYCLE_S + vdd * pd_ua
     print(f"ipd_ua = {pd_ua:.5g}")

@@ -12,7 +12,9 @@ third harmonic, 3fs = 940 MHz, to zero IF, so its eight 12.5 % phases come
 from a 1.2533 GHz clock and not from the 3.76 GHz that carrier-rate phases
 would need. Four baseband amplifiers set the input match through the mixer
 and amplify, and six weighted transconductors recombine the paths into I and
-Q and null the response at fs.
+Q and null the response at fs. Pin PD powers the front end down so that a
+power-management chip can duty-cycle it, and a fast-settle window of 512 fs
+cycles after PD falls brings it back in about 1.8 µs.
 
 ```
               +--------+  RFP  +-------------+ BB0..7 +--------+ D0..D3 +---------+  IP IN
@@ -20,8 +22,11 @@ Q and null the response at fs.
   50 ohm      | 1:2    |------>| 16 switches |        |  x4    |        | gm_w071 |------> Q
               +--------+  RFN  | 8 x CH      |        +--------+        |   x6    |  QP QN
                                +-------------+           ^   ^          +---------+
-  CLKP/CLKN ---> clkgen --CK,CKB,W0..W7--^        TRIM2..0   |  iq_load     ^
-  1.2533 GHz     /4 TSPC ring, windows                bias --+--------------+
+  CLKP/CLKN ---> clkgen --CK,CKB,W0..W7--^  ^     TRIM2..0   |  iq_load     ^
+  1.2533 GHz     /4 TSPC ring, windows      |          bias --+--------------+
+                    | FCLK          pd_header (core supply)     ^
+                    v                       ^                   |
+  PD ---------> wake_timer --PDI,PDB,FS,FSB-+-------------------+--> every block
 ```
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
