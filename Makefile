@@ -15,7 +15,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
 CORE_GDS    := build/layout/mixer_core.gds
 
-.PHONY: all deps layout layout-png frontend test check signoff phases stability startup blocks crossings op_table trim_span sweeps waves full_wake plots tables clean
+.PHONY: all deps layout layout-png frontend test check signoff phases stability startup wake pd_current wake_start blocks crossings op_table trim_span sweeps waves full_wake plots tables clean
 
 all: test
 
@@ -60,6 +60,9 @@ signoff: layout
 # ---------------------------------------------------------------- single benches at typical
 phases stability startup: layout
 	signoff sim $(CONFIG) $@ --corner $(TYPICAL) --samples 0 --out build/$@
+
+wake pd_current wake_start: deps layout
+	signoff sim signoff/wake.toml $@ --corner $(TYPICAL) --samples 0 --out build/$@
 
 blocks: layout
 	signoff sim $(CONFIG) bblna_char gm_char --out build/blocks
