@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import FS_HZ, balun, trim
-from .blocks import echoed, join_continuations, run_deck, signoff_environment
+from .blocks import echoed, join_continuations, nodesets, run_deck, signoff_environment
 from .frontend import CLOCK_EDGE_S, CLOCK_PERIOD_S, RF_DC_V, split_top
 from .waveform import WaveformError, read_wrdata
 
@@ -350,6 +350,7 @@ def on_power(vdd, header, netlist, base):
     subckt, ports, instances = split_top(window_closed=True)
     body = subckt + rf_and_clock(vdd, True) + top_instance(ports, instances, vdd, "0")
     body.append(f".ic v(ctap)={RF_DC_V:g}")
+    body += working_guesses()
     saved = [f"i(v{name})" for name in instances]
     stop = ON_SETTLE_S + ON_MEASURE_S
     control = [NO_TRANSIENT_OP, f"tran 5p {stop + 100e-12:.6g} 0 {ON_MAX_STEP_S:.4g}",
@@ -418,6 +419,28 @@ def print_settling(slowest, node_time, drift, gains, gain_time, reference, prefi
     wake = max(node_time, gain_time)
     print(f"{prefix}_time_us = {wake * 1e6:.4g}")
     return wake
+
+
+def working_guesses():
+    """The baseband deck's working-state guesses, on the top's copy.
+
+    Without them the powered-up operating point failed at ff_n40C_1v98.
+    """
+    lines = []
+    for line in nodesets():
+        items = []
+        for item in line.split()[1:]:
+            node, value = item[2:].split(")=")
+            if node.startswith(("mix", "cpl")):
+                continue
+            if node.startswith("xbase."):
+                node = "xdut." + node[len("xbase."):]
+            elif node.startswith("bb"):
+                node = "xdut." + node
+            items.append(f"v({node})={value}")
+        if items:
+            lines.append(".nodeset " + " ".join(items))
+    return lines
 
 
 def wake_time(header, netlist, base, vdd):
