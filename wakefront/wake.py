@@ -70,7 +70,7 @@ ON_OPTIONS      = "klu reltol=2e-3 trtol=14"
 # clock has run a few periods
 FULL_TONE_DBM   = -55.0
 FULL_PD_FALL_S  = 8 * PERIOD_S
-FULL_RUN_S      = 4e-6
+FULL_RUN_S      = 3e-6
 
 # duty cycle of the receiver
 CYCLE_S         = 100e-3
@@ -474,7 +474,7 @@ def full_wake(header, netlist, base, vdd):
     frequency = 3 * FS_HZ + TONE_HZ
     body = subckt + [f"Vant src 0 sin(0 {amplitude:.6g} {frequency:.12g})", "Rsource src ant 50"]
     body += balun.spice_lines()
-    body += rf_and_clock(vdd, True)[2:]
+    body += [line for line in rf_and_clock(vdd, True) if line.lower().startswith(("vclk", "rclk"))]
     body.append(f"Vpd pd 0 pwl(0 {vdd} {FULL_PD_FALL_S:.6g} {vdd} {FULL_PD_FALL_S + PD_EDGE_S:.6g} 0)")
     body += top_instance(ports, instances, vdd, "pd")
     stop = FULL_PD_FALL_S + FULL_RUN_S
