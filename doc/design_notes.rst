@@ -1693,3 +1693,13 @@ Steady-state runs opened with a DC restore of the RF side
     nanoseconds, the gm-cells cut off, and the tester read S11 2 dB higher
     than the circuit. The frontend bench and the on-power run hold the
     centre tap at 0.35 V for the operating point.
+
+The powered-up operating point failed at ff_n40C_1v98
+    The on-power run of the wake bench found no operating point at
+    ff_n40C_1v98 by Newton iteration, gmin or source stepping, with the
+    working-state guesses or without, and source stepping stalled in a
+    latch of the wake timer's counter. The steady-state benches now hold
+    the wake timer in reset on its own nets and tie the blocks' PDI, PDB,
+    FS and FSB to the state after a wake-up, and the operating point
+    converges by gmin stepping.
+

@@ -39,7 +39,8 @@ def test_closed_window_ties_the_blocks_and_frees_the_timer():
     subckt, _, _ = frontend.split_top(window_closed=True)
     timer = [line for line in subckt if line.split()[-1] == "wake_timer"][0].split()
     assert "fs_timer" in timer and "fsb_timer" in timer and "fs" not in timer
-    assert "Vfs_closed fs VSS 0" in subckt
+    assert "pdi_timer" in timer and "PD" not in timer and timer[1] == "vdd_xwt"
+    assert "Vfs_closed fs VSS 0" in subckt and "Vpdi_closed pdi VSS 0" in subckt
     assert any(line.startswith("Vfsb_closed fsb vdd_xwt") for line in subckt)
 
 

@@ -86,9 +86,11 @@ def tone_amplitude():
 
 
 # ---------------------------------------------------------------- top with split supplies
-# A powered-up top whose fast-settle window has closed: the wake timer's FS
-# and FSB drive nets of their own, and the blocks take FS low.
-WINDOW_CLOSED = {"fs": "fs_timer", "fsb": "fsb_timer"}
+# A powered-up top whose fast-settle window has closed. The blocks take PD
+# and FS low from ties, and the wake timer drives nets of its own, held in
+# reset by its PD input: its counter's latches otherwise leave the
+# operating point without a unique solution, which failed at ff_n40C_1v98.
+WINDOW_CLOSED = {"pdi": "pdi_timer", "pdb": "pdb_timer", "fs": "fs_timer", "fsb": "fsb_timer"}
 SWITCHED_SUPPLIES = {"vdd_core"}
 
 
@@ -97,8 +99,8 @@ def split_top(window_closed=False):
 
     The instances and their wiring are those of cells/wakefront.spice; only the
     VDD pin of each is brought out separately. With ``window_closed`` the
-    blocks see the fast-settle window closed whatever state the wake timer's
-    count starts in, as after every wake-up.
+    blocks see the state after every wake-up, powered up with the
+    fast-settle window closed.
     """
     lines = join_continuations(TOP.read_text())
     headers = [index for index, line in enumerate(lines)
@@ -124,8 +126,9 @@ def split_top(window_closed=False):
                 raise WaveformError(f"{TOP}: instance {tokens[0]} has no VDD pin")
             instances.append(name)
             if window_closed and tokens[-1].lower() == "wake_timer":
-                nodes = [WINDOW_CLOSED.get(node.lower(), node) for node in nodes]
                 timer_supply = "vdd_" + name
+                nodes = [timer_supply if node.lower() == "pd" else WINDOW_CLOSED.get(node.lower(), node)
+                         for node in nodes]
             body.append(" ".join([tokens[0]] + nodes + [tokens[-1]]))
         elif tokens and not tokens[0].startswith("*"):
             raise WaveformError(f"{TOP}: line is not an instance: {line}")
@@ -134,7 +137,8 @@ def split_top(window_closed=False):
     if window_closed:
         if timer_supply is None:
             raise WaveformError(f"{TOP}: no wake_timer instance")
-        body += ["Vfs_closed fs VSS 0", f"Vfsb_closed fsb {timer_supply} 0"]
+        body += ["Vpdi_closed pdi VSS 0", f"Vpdb_closed pdb {timer_supply} 0",
+                 "Vfs_closed fs VSS 0", f"Vfsb_closed fsb {timer_supply} 0"]
     ports = lines[header].split()[2:]
     ports = [port for port in ports if port.upper() != "VDD"] + ["vdd_" + name for name in instances]
     subckt = [".subckt wakefront_bench " + " ".join(ports)] + body + [".ends wakefront_bench"]
