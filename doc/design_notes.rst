@@ -1632,7 +1632,8 @@ already taken 2.5 µA off (section 6.3).
 The core therefore runs from ``vdd_core`` behind ``pd_header``, a
 2000 µm PMOS switch at L = 0.25 µm with 18 pF of MIM decoupling, which
 PDI opens in power-down. L = 0.25 µm leaks about 5 pA/µm there, so the
-switch adds 1.4 nA. The macro then draws 2.73 µA at ff_085C_1v98, of which
+switch adds about 1 nA. The macro then draws 2.72 µA at ff_085C_1v98 (CI
+run at commit 4ceb6d2), of which
 1.84 µA is the clock generator, 0.84 µA the four BBLNAs and 0.05 µA the
 wake timer. The switch's own buffer has long PMOS for the same reason.
 The core keeps its drawn layout, and the phases benches, which hold the

@@ -245,7 +245,7 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        been widened to 0.25 V.
      - The common-mode loop is rebuilt on NMOS diode level shifters at a
        defined current with an error pair that drives vp without a diode
-       load, 55 to 60 dB of loop gain. The node screen is 0.1 V, the
+       load, 55 to 59 dB of loop gain. The node screen is 0.1 V, the
        headroom.
      - Exists: cm_hold in signoff/cm_loop.toml, every output within 50 mV
        of VCM at every code in 30 samples at tt_027C_1v80, ss_n40C_1v62 and
@@ -291,7 +291,7 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        from a stand-in at fs. The whole front end with the clock and an RF
        tone is the record ``make full_wake``.
      - Exists: wake_time at the four corners; the record in the
-       datasheet, section 13.
+       datasheet, section 12.
    * - P5
      - medium
      - Slow nodes on wake-up (CMFB bias filter, GBIAS under 34 pF of
