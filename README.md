@@ -169,8 +169,8 @@ periods of 32.768 kHz to look, the average power is 6.9 µW at tt
 stretch row, which gates nothing and is listed so that every unmet figure
 stands in one list, CI's CPU time against the 200 CPU-minutes of a
 two-core machine, and the phases bench of signoff/wakefront.toml, whose
-operating point converged in that run only by ngspice's transient
-fallback after the clock generator gained its power-down gating.
+operating point at ss_n40C_1v62 converged in that run only by ngspice's
+transient fallback after the clock generator gained its power-down gating.
 
 ## 2 Use
 
