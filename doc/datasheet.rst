@@ -369,9 +369,15 @@ pulse follows PD by 4.8 to 6.0 ns, in order and with the steady gap
 
 The whole front end with the clock and a −55 dBm tone at 3fs + fs/64 was
 run from power-down at tt_027C_1v80 by ``make full_wake``, outside CI,
-at commit 21321bc. That run, started beside the CI run of section 4, had
-not finished when this release was written, so its record is not given
-here and the DC restore of the RF side after power-down is not shown.
+at commit 21321bc, whose circuits are those of section 4. PD fell after
+eight fs periods of the clock, and the run lasted 3 µs beyond it. Every
+node of the bias block, the BBLNAs and the gm-cells was within 20 mV of its
+final DC 1.77 µs after PD fell, and the tone at I and Q within 1 dB of its
+final level at 1.79 and 1.81 µs, so the whole front end wakes in 1.81 µs
+with the DC restore of the RF side through the running switches and the
+1 nF centre tap included. The nodes drifted by at most 5.4 mV over the
+last microsecond, which bounds the final values the run read. The run took
+about 80 CPU-minutes.
 
 13. Not covered
 ===============
@@ -394,7 +400,7 @@ The following are not covered by the figures above.
   power-down is not simulated. The wake-up time of the short bench is read
   without the 4fs clock, so the DC restore of the RF side through the
   running switches is in the whole front-end record of section 12 only, at
-  tt_027C_1v80.
+  tt_027C_1v80 and not at the other corners.
 * The CK duty at ff_n40C_1v98 reads 49.44 %, 0.06 % outside the design
   budget of 50 ± 0.5 % (design notes, section 6.3). The phase gap rows hold.
 * The 3fs response at the fs tone's offset is interpolated, which read

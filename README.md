@@ -161,7 +161,10 @@ figure is over the 7 dB aim.
 
 In power-down the macro draws 0.014 µA at tt and 2.7 µA at ff_085C_1v98,
 and after PD falls every node is within 20 mV and the gain within 1 dB in
-1.82 to 1.84 µs at the four corners. At T_cycle = 100 ms with three
+1.82 to 1.84 µs at the four corners. The whole front end with the clock
+and an RF tone, run from power-down at tt by `make full_wake` at commit
+21321bc, woke in 1.81 µs with the RF side's DC restore included. At
+T_cycle = 100 ms with three
 periods of 32.768 kHz to look, the average power is 6.9 µW at tt
 (datasheet, section 12).
 
