@@ -1662,6 +1662,12 @@ tone period, and prints the later of the last time a node is more than
 the nodes over the last microsecond is printed as well, so that a run too
 short to define the final values fails its own row.
 
+The whole front end with the clock and a −55 dBm tone, run from
+power-down by ``make full_wake`` at tt_027C_1v80 (commit 21321bc), woke in
+1.81 µs, within 10 ns of the short bench at that corner, so the DC restore
+of the RF side through the running switches and the 1 nF centre tap ends
+inside the window.
+
 Failures met while the benches were brought up are listed below.
 
 The operating point in power-down did not converge
