@@ -145,6 +145,24 @@ def split_top(window_closed=False):
     return subckt, ports, instances
 
 
+def dut_lines(ports, pd_node="0"):
+    """The split-supply top on the bench's nodes, with the I and Q loads."""
+    connections = {"RFP": "rfp", "RFN": "rfn", "CLKP": "clkp", "CLKN": "clkn",
+                   "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn",
+                   "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2", "PD": pd_node, "VSS": "0"}
+    nodes = []
+    for port in ports:
+        if port.startswith("vdd_"):
+            nodes.append(port)
+        elif port.upper() in connections:
+            nodes.append(connections[port.upper()])
+        else:
+            raise WaveformError(f"{TOP}: port {port} has no bench connection")
+    lines = ["Xdut " + " ".join(nodes) + " wakefront_bench"]
+    lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:.4g}" for output in ("ip", "in", "qp", "qn")]
+    return lines
+
+
 # ---------------------------------------------------------------- deck
 def write_deck(run, folder, vdd, header, netlist):
     subckt, ports, instances = split_top(window_closed=True)
@@ -179,20 +197,7 @@ def write_deck(run, folder, vdd, header, netlist):
     for name in instances:
         lines.append(f"V{name} vdd_{name} 0 {vdd}")
 
-    connections = {"RFP": "rfp", "RFN": "rfn", "CLKP": "clkp", "CLKN": "clkn",
-                   "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn",
-                   "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2", "PD": "0", "VSS": "0"}
-    nodes = []
-    for port in ports:
-        if port.startswith("vdd_"):
-            nodes.append(port)
-        elif port.upper() in connections:
-            nodes.append(connections[port.upper()])
-        else:
-            raise WaveformError(f"{TOP}: port {port} has no bench connection")
-    lines.append("Xdut " + " ".join(nodes) + " wakefront_bench")
-    for output in ("ip", "in", "qp", "qn"):
-        lines.append(f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:.4g}")
+    lines += dut_lines(ports)
 
     saved = SAVED + [f"i(v{name})" for name in instances]
     lines += [

@@ -18,7 +18,7 @@ import numpy as np
 
 from . import FS_HZ, balun, trim
 from .blocks import echoed, join_continuations, nodesets, run_deck, signoff_environment
-from .frontend import CLOCK_EDGE_S, CLOCK_PERIOD_S, RF_DC_V, split_top
+from .frontend import CLOCK_EDGE_S, CLOCK_PERIOD_S, RF_DC_V, dut_lines, split_top
 from .waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +29,6 @@ PERIOD_S        = 1 / FS_HZ
 PD_EDGE_S       = 100e-12
 # Every corner and sample of the last sign-off run picked code 7 at test.
 WAKE_CODE       = 7
-OUTPUT_LOAD_F   = 0.5e-12
 SETTLE_BAND_V   = 0.020
 GAIN_BAND_DB    = 1.0
 
@@ -139,22 +138,9 @@ def rf_and_clock(vdd, clock_running, clock_high=False):
 
 def top_instance(ports, instances, vdd, pd_node):
     """The split-supply top, its supply sources, trim pins and loads."""
-    connections = {"RFP": "rfp", "RFN": "rfn", "CLKP": "clkp", "CLKN": "clkn",
-                   "IP": "ip", "IN": "in", "QP": "qp", "QN": "qn", "TRIM0": "trim0",
-                   "TRIM1": "trim1", "TRIM2": "trim2", "PD": pd_node, "VSS": "0"}
-    nodes = []
-    for port in ports:
-        if port.startswith("vdd_"):
-            nodes.append(port)
-        elif port.upper() in connections:
-            nodes.append(connections[port.upper()])
-        else:
-            raise WaveformError(f"top port {port} has no bench connection")
     lines = [f"V{name} vdd_{name} 0 {vdd}" for name in instances]
     lines += [f"Vtrim{bit} trim{bit} 0 {vdd if (WAKE_CODE >> bit) & 1 else 0}" for bit in range(3)]
-    lines.append("Xdut " + " ".join(nodes) + " wakefront_bench")
-    lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:.4g}" for output in ("ip", "in", "qp", "qn")]
-    return lines
+    return lines + dut_lines(ports, pd_node)
 
 
 def supply_echo(instances, tag):
