@@ -15,8 +15,17 @@ VCLKN    clkn_src  0   pulse({vdd} 0 0 40p 40p 358.935p 797.87p)
 RCLKP    clkp_src  CLKP  50
 RCLKN    clkn_src  CLKN  50
 
+* ---- power-down ----
+* The run starts in power-down, whose operating point is unique: with PD
+* low from the start the dividers' latches left ngspice no unique
+* solution at ss_n40C_1v62, and only its transient fallback found one.
+* PD falls after one clock period; the first switch-gate pulse follows
+* within 6 ns (wake_start).
+VPDI     pdi       0   dc {vdd} pulse({vdd} 0 797.87p 100p 100p 1 2)
+VPDB     pdb       0   dc 0     pulse(0 {vdd} 797.87p 100p 100p 1 2)
+
 * ---- blocks ----
-Xclk     CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 fclk 0 vdd_clk vdd_clk 0 clkgen
+Xclk     CLKP CLKN CK CKB W0 W1 W2 W3 W4 W5 W6 W7 fclk pdi pdb vdd_clk 0 clkgen
 Xcore    CK CKB W0 W1 W2 W3 W4 W5 W6 W7 RFP RFN BB0 BB1 BB2 BB3 BB4 BB5 BB6
 +        BB7 vdd_core 0 mixer_core
 
@@ -38,19 +47,22 @@ RBB7     BB7       bb_cm     450
 VBB      bb_cm     0         0.35
 
 * ---- analysis ----
-* Two fs periods (6.383 ns) settle the ring, two more are measured
+* Three fs periods (9.574 ns) restart and settle the ring, two more are
+* measured
 .save v(VDD) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4)
 +     v(xcore.g5) v(xcore.g6) v(xcore.g7) vdd#branch viclk#branch vicore#branch
 * KLU and a 10 ps ceiling move the gap by less than 0.1 ps against the
 * sparse solver at 5 ps, in half the time
 .options klu
-.tran 2p 13.4n 0 10p
+.tran 2p 16.5n 0 10p
 
 .control
+* gmin and source stepping allowed, no transient operating point
+optran 1 1 1 0 1u 0
 run
 
 let half   = mean(v(VDD)) / 2
-let start  = 6.38296e-9
+let start  = 9.57444e-9
 let stop   = start + 6.38296e-9
 let period = 3.19148e-9
 let gap_ps   = 1e6

@@ -339,7 +339,9 @@ of operating points with the clock held low and held high, each converged
 without a transient fallback, and of eight fs periods with the clock
 running. The wake-up time is read on a bench without the 4fs clock, with
 the mixer core held in its state at PD exit by its own drivers and the
-wake timer counted by a stand-in at fs. It is the later of the last time
+wake timer's outputs driven by the bench at its count of 512 fs cycles;
+the timer's own window is read on the timer (fs_window). It is the later
+of the last time
 any node of the bias block, the BBLNAs and the gm-cells is more than 20 mV
 from its final DC and the last time a 4.9 MHz tone across the baseband
 pairs is more than 1 dB from its final level at I and Q. The average power

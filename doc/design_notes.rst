@@ -1614,6 +1614,18 @@ The stopped clock still set the time step
     dear beside the 4fs clock, about 5 minutes a corner, so the window is
     counted on the timer alone in its own bench.
 
+The phases bench lost its own operating point at ss_n40C_1v62
+    With PD held low from the start, the gated first stage left the
+    dividers' latches with no unique solution, and ngspice found one only
+    by its transient fallback, which the project counts as a failed run.
+    The bench now starts in power-down, whose operating point is unique,
+    forbids the fallback, and releases PD after one clock period; the
+    measurement starts three fs periods in, where it started two before.
+    The gap read 75.10 ps at ss_n40C_1v62 against 75.12 ps, and 46.21 and
+    86.89 ps at ff_n40C_1v98 and the other corners as before, with no
+    fallback at any corner (``signoff sim`` of the phases bench on this
+    change, no mismatch).
+
 The wake benches take about 45 s (wake_start) and 90 s (wake_window) of
 CPU a corner. Neither runs with mismatch samples, and the entry into
 power-down is not checked.
@@ -1651,8 +1663,11 @@ stepping with the transient fallback turned off, and runs eight fs
 periods with the clock running. It prints the worst of the three. The
 ``wake`` bench starts from the operating point in power-down and releases
 PD after 100 ns. The 4fs clock is held, so the mixer core rests in its
-state at PD exit with every switch gate held low by its own drivers, and
-a stand-in at fs drives the wake timer's count in place of clkgen's FCLK.
+state at PD exit with every switch gate held low by its own drivers. The
+wake timer is left out, and the bench drives its outputs: PDI and PDB
+switch 0.3 ns after PD, and FS and FSB 512 fs cycles after it, the count
+stated in the timer's netlist, which the ``wake_window`` bench judges on
+the timer itself at the four corners.
 A 4.9 MHz tone of 1 mV is applied across each baseband pair through
 2.2 kΩ in the 3fs pattern. The bench reads every node of the bias block,
 the BBLNAs and the gm-cells, averaged over one tone period, against its
@@ -1688,9 +1703,14 @@ PD shorted to the buffered PD
     ``pdi``.
 
 Counting the window at fs cost 9 CPU-minutes a corner
-    Most of the run is spent in the ripple counter's first stages while
-    the analog blocks hardly move. Device bypass takes a third off and
-    moved the tone at I by 0.17 dB and its settle time by 20 ns at tt.
+    Most of the run was spent in the sub-nanosecond steps of the ripple
+    counter while the analog blocks hardly moved, and device bypass,
+    which took a third off, moved the tone at I by 0.17 dB and its settle
+    time by 20 ns at tt. The bench now drives the timer's outputs itself
+    at the stated count, without device bypass, and the wake deck takes
+    13 s at tt: 811 time points against 19,772. The wake-up time at tt
+    moved from 1.82 to 1.80 µs (``signoff sim`` of the wake bench at tt on
+    this change).
 
 Steady-state runs opened with a DC restore of the RF side
     With the clock stopped, the operating point left the RF side at
@@ -1705,8 +1725,11 @@ The powered-up operating point failed at ff_n40C_1v98
     The on-power run of the wake bench found no operating point at
     ff_n40C_1v98 by Newton iteration, gmin or source stepping, with the
     working-state guesses or without, and source stepping stalled in a
-    latch of the wake timer's counter. The steady-state benches now hold
-    the wake timer in reset on its own nets and tie the blocks' PDI, PDB,
-    FS and FSB to the state after a wake-up, and the operating point
-    converges by gmin stepping.
+    latch of the wake timer's counter. The steady-state benches tie the
+    blocks' PDI, PDB, FS and FSB to the state after a wake-up and leave
+    the timer out, with a 3 fF capacitor for its clock gate on FCLK, and
+    the operating point converges by gmin stepping. At first they held
+    the timer in reset on nets of its own; its 292 transistors then made
+    up a quarter of the top's, and its clock gate, open in reset, drew
+    4 µW that the timer does not draw after a wake-up.
 

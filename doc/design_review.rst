@@ -287,11 +287,13 @@ this release or is still to come, and open items stand in ``signoff/pending``.
      - high
      - A whole-front-end wake run costs about 68 CPU-minutes a corner.
      - The wake_time bench runs the bias, BBLNAs, gm-cells, the static
-       mixer core and the wake timer without the 4fs clock, with the count
-       from a stand-in at fs. The whole front end with the clock and an RF
-       tone is the record ``make full_wake``.
-     - Exists: wake_time at the four corners; the record in the
-       datasheet, section 12.
+       mixer core and clkgen without the 4fs clock, with the wake timer's
+       outputs driven by the bench at the count stated in its netlist;
+       the wake_window bench runs the timer itself. The whole front end
+       with the clock and an RF tone is the record ``make full_wake``.
+     - Exists: wake_time at the four corners and fs_window on the timer,
+       both in signoff/wake.toml; the record in the datasheet, section
+       12.
    * - P5
      - medium
      - Slow nodes on wake-up (CMFB bias filter, GBIAS under 34 pF of

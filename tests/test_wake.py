@@ -106,25 +106,27 @@ def test_internal_nets_leave_out_the_ports():
     assert "vcm" not in nets and "vdd" not in nets
 
 
-def test_wake_body_takes_the_count_from_the_bench():
-    subckt, _, _ = wake.split_top()
-    body = wake.wake_body(subckt, 1.8)
-    timer = [line for line in body if line.split()[-1] == "wake_timer"]
-    assert len(timer) == 1 and "fclk_standin" in timer[0].split()
-    assert sum("fclk_standin" in line for line in body) == 1
+def test_control_edges_follow_pd_and_end_the_window_after_the_count():
+    lines = wake.control_edges(1.8, 100e-9, 512)
+    edges = {}
+    for line in lines:
+        tokens = line.replace("(", " ").replace(")", " ").split()
+        values = [float(value) for value in tokens[4:]]
+        edges[tokens[1]] = (values[1], values[2], values[-1])   # before, edge time, after
+    assert set(edges) == {"xdut.pdi", "xdut.pdb", "xdut.fs", "xdut.fsb"}
+    assert edges["xdut.pdi"][0] == 1.8 and edges["xdut.pdi"][2] == 0
+    assert edges["xdut.pdb"][0] == 0 and edges["xdut.pdb"][2] == 1.8
+    assert edges["xdut.pdi"][1] == pytest.approx(100e-9 + wake.CONTROL_DELAY_S)
+    assert edges["xdut.fs"][1] == pytest.approx(100e-9 + 512 * wake.PERIOD_S)
+    assert edges["xdut.fsb"][1] == edges["xdut.fs"][1]
 
 
-def test_wake_body_needs_one_timer():
-    with pytest.raises(WaveformError, match="one wake_timer"):
-        wake.wake_body([".subckt wakefront_bench A", "X1 A B cell", ".ends"], 1.8)
-
-
-def test_standin_clock_has_the_asked_cycles():
-    text = wake.standin_clock(1.8, 3)
-    values = [float(value) for value in text[4:-1].split()]
-    levels = values[1::2]
-    rises = sum(1 for before, after in zip(levels, levels[1:]) if before < after)
-    assert rises == 3 and levels[-1] == 0
+def test_wake_deck_drives_the_timer_outputs_and_has_no_timer():
+    subckt, ports, instances = wake.split_top("driven")
+    text, _ = wake.wake_deck(subckt, ports, instances, 1.8, "h", "n", ["xdut.vcm"])
+    assert "wake_timer" not in text
+    assert sum(line.startswith(("Vpdi_edge", "Vpdb_edge", "Vfs_edge", "Vfsb_edge"))
+               for line in text.splitlines()) == 4
 
 
 def test_settling_nodes_cover_the_blocks():

@@ -346,8 +346,11 @@ def baseband_deck(header, netlist, vdd, codes, termination, noise_codes=(), offs
     lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
     # Every analysis finds its own operating point, so the direct iteration from
     # the nodesets is tried first and gmin stepping is left for the points
-    # where it fails.
-    lines += nodesets() + [".options gminsteps=10 srcsteps=0", ".control", "optran 1 1 0 0 1u 0"]
+    # where it fails. ngspice's .noise needs the sparse solver; a deck without
+    # it runs on KLU, which printed the same figures in three quarters of the
+    # time on a tester deck.
+    options = "gminsteps=10 srcsteps=0" + ("" if noise_codes else " klu")
+    lines += nodesets() + [f".options {options}", ".control", "optran 1 1 0 0 1u 0"]
 
     names = []
     frequency = f"{offset_hz:.9g}"

@@ -86,29 +86,40 @@ def tone_amplitude():
 
 
 # ---------------------------------------------------------------- top with split supplies
-# A powered-up top whose fast-settle window has closed. The blocks take PD
-# and FS low from ties, and the wake timer drives nets of its own, held in
-# reset by its PD input: its counter's latches otherwise leave the
-# operating point without a unique solution, which failed at ff_n40C_1v98.
-WINDOW_CLOSED = {"pdi": "pdi_timer", "pdb": "pdb_timer", "fs": "fs_timer", "fsb": "fsb_timer"}
+# The benches take the wake timer in one of three ways. "pin": as drawn,
+# with PD from the bench's pin. "closed": the state after every wake-up,
+# powered up with the fast-settle window over; the blocks take PD and FS
+# low and PDB and FSB high from ties on the timer's supply pin, and the
+# timer itself, whose counter has stopped and whose outputs are static,
+# is left out: its 292 transistors doubled the cost of the steady-state
+# runs, and its post-window current is leakage. Its clock gate still
+# loads clkgen's FCLK, so a capacitor stands in for the two gates there
+# (0.28 um^2 at about 8.5 fF/um^2, with their overlaps). "driven": the
+# timer is left out and the bench drives PDI, PDB, FS and FSB itself; the
+# timer's count is judged on its own bench (wake_window).
+TIMER_MODES = ("pin", "closed", "driven")
+WINDOW_CLOSED = {"pdi": "VSS", "pdb": None, "fs": "VSS", "fsb": None}
+FCLK_GATE_F = 3e-15
 SWITCHED_SUPPLIES = {"vdd_core"}
 
 
-def split_top(window_closed=False):
+def split_top(timer="pin"):
     """The top with one supply pin for each instance, for per-block current.
 
     The instances and their wiring are those of cells/wakefront.spice; only the
-    VDD pin of each is brought out separately. With ``window_closed`` the
-    blocks see the state after every wake-up, powered up with the
-    fast-settle window closed.
+    VDD pin of each is brought out separately. ``timer`` is one of
+    TIMER_MODES; in "closed" and "driven" the timer's supply pin stays on the
+    bench subcircuit, in "closed" feeding the ties and in "driven" nothing.
     """
+    if timer not in TIMER_MODES:
+        raise ValueError(f"timer mode {timer!r} is not one of {TIMER_MODES}")
     lines = join_continuations(TOP.read_text())
     headers = [index for index, line in enumerate(lines)
                if line.lower().split()[:2] == [".subckt", "wakefront"]]
     if len(headers) != 1:
         raise WaveformError(f"{TOP}: expected one .subckt wakefront, found {len(headers)}")
     header = headers[0]
-    timer_supply = None
+    timers = []
     instances = []
     body = []
     for line in lines[header + 1:]:
@@ -125,24 +136,39 @@ def split_top(window_closed=False):
                     continue
                 raise WaveformError(f"{TOP}: instance {tokens[0]} has no VDD pin")
             instances.append(name)
-            if window_closed and tokens[-1].lower() == "wake_timer":
-                timer_supply = "vdd_" + name
-                nodes = [timer_supply if node.lower() == "pd" else WINDOW_CLOSED.get(node.lower(), node)
-                         for node in nodes]
+            if tokens[-1].lower() == "wake_timer":
+                timers.append((name, nodes))
+                if timer != "pin":
+                    continue
             body.append(" ".join([tokens[0]] + nodes + [tokens[-1]]))
         elif tokens and not tokens[0].startswith("*"):
             raise WaveformError(f"{TOP}: line is not an instance: {line}")
     if not instances:
         raise WaveformError(f"{TOP}: no instances")
-    if window_closed:
-        if timer_supply is None:
-            raise WaveformError(f"{TOP}: no wake_timer instance")
-        body += ["Vpdi_closed pdi VSS 0", f"Vpdb_closed pdb {timer_supply} 0",
-                 "Vfs_closed fs VSS 0", f"Vfsb_closed fsb {timer_supply} 0"]
+    if timer != "pin":
+        if len(timers) != 1:
+            raise WaveformError(f"{TOP}: expected one wake_timer instance, found {len(timers)}")
+        name, nodes = timers[0]
+        pins = [pin.lower() for pin in timer_ports()]
+        wiring = dict(zip(pins, nodes))
+        body.append(f"C{name}_fclk {wiring['fclk']} VSS {FCLK_GATE_F:g}")
+        if timer == "closed":
+            for pin, level in WINDOW_CLOSED.items():
+                body.append(f"V{pin}_closed {wiring[pin]} {level or 'vdd_' + name} 0")
     ports = lines[header].split()[2:]
     ports = [port for port in ports if port.upper() != "VDD"] + ["vdd_" + name for name in instances]
     subckt = [".subckt wakefront_bench " + " ".join(ports)] + body + [".ends wakefront_bench"]
     return subckt, ports, instances
+
+
+def timer_ports():
+    """Port names of the wake timer, from its cell file."""
+    text = (TOP.parent / "wake_timer.spice").read_text()
+    for line in join_continuations(text):
+        tokens = line.split()
+        if tokens[:2] == [".subckt", "wake_timer"]:
+            return tokens[2:]
+    raise WaveformError("cells/wake_timer.spice: no .subckt wake_timer")
 
 
 def dut_lines(ports, pd_node="0"):
@@ -165,7 +191,7 @@ def dut_lines(ports, pd_node="0"):
 
 # ---------------------------------------------------------------- deck
 def write_deck(run, folder, vdd, header, netlist):
-    subckt, ports, instances = split_top(window_closed=True)
+    subckt, ports, instances = split_top("closed")
     amplitude = tone_amplitude()
 
     lines = [f"* frontend {run.name} run, trim code {run.code}",
@@ -316,7 +342,7 @@ def main():
         print(f"h5_rel_db = {measure.h5_relative_db(in_phase[h5], quadrature[h5], waves[h5], in_phase[main], quadrature[main], waves[main]):.3f}")
 
         total = 0.0
-        for name in split_top()[2]:
+        for name in split_top("closed")[2]:
             power = measure.supply_power_mw(data["time"], data[f"i(v{name})"], vdd,
                                             trimmed.settle_s, trimmed.stop_s, PERIOD_S)
             total += power

@@ -35,6 +35,9 @@ GAIN_BAND_DB    = 1.0
 # power-down current: clock running while PD is high
 PD_CLOCK_S      = 8 * PERIOD_S
 PD_MEASURE_S    = 4 * PERIOD_S
+# A 10 ps step ceiling reads the running clock's share within 0.005 uA of
+# 5 ps at tt (0.0111 against 0.0145 uA in all) in 40 % of the time.
+PD_MAX_STEP_S   = 10e-12
 
 # wake-up run
 TONE_HZ         = FS_HZ / 64
@@ -44,20 +47,20 @@ PD_FALL_S       = 100e-9
 WAKE_RUN_S      = 6e-6
 DRIFT_SPAN_S    = 1e-6
 WAKE_MAX_STEP_S = 10e-9
-# Device bypass takes a third off the run, most of which is spent counting
-# the window while the analog blocks hardly move. At tt it moved the tone
-# at I by 0.17 dB and its settle time by 20 ns.
-WAKE_OPTIONS    = "klu bypass=1"
+WAKE_OPTIONS    = "klu"
 # The differential tone across each baseband pair, behind the mixer's
 # source resistance of 1.1 kohm a node, about 1 mV a pair.
 TONE_V          = 1e-3
 SOURCE_OHM      = 2200.0
 TONE_PHASE      = math.pi / 4
-# The stand-in for the fs count runs this many cycles past the window, then
-# stops, so the rest of the run needs no sub-ns steps.
-STANDIN_EXTRA   = 64
-STANDIN_EDGE_S  = 100e-12
-STANDIN_OHM     = 100.0
+# The bench drives the wake timer's outputs: PDI and PDB follow PD through
+# the timer's buffers, and FS and FSB end after the stated count of fs
+# cycles, which the wake_window bench judges on the timer itself (511.6 to
+# 512.8 cycles over the corners). Counting the window on the timer in this
+# run cost 9 CPU-minutes a corner, almost all of it in the sub-ns steps of
+# the count while the analog blocks hardly moved.
+CONTROL_DELAY_S = 0.3e-9
+CONTROL_EDGE_S  = 100e-12
 
 # powered-up run for the on-power: whole periods of fs after a short settle
 ON_SETTLE_S     = 12 * PERIOD_S
@@ -183,7 +186,7 @@ def pd_current(header, netlist, base, vdd):
     body = subckt + rf_and_clock(vdd, True) + [f"Vpd pd 0 {vdd}"]
     body += top_instance(ports, instances, vdd, "pd")
     saved = [f"i(v{name})" for name in instances]
-    control = [NO_TRANSIENT_OP, f"tran 2p {PD_CLOCK_S:.6g} 0 5p",
+    control = [NO_TRANSIENT_OP, f"tran 5p {PD_CLOCK_S:.6g} 0 {PD_MAX_STEP_S:.4g}",
                f"wrdata pd_clock.dat " + " ".join(saved)]
     run_deck("pd_clock", deck_text("power-down, clock running", header, netlist,
                                    body + [".options klu", ".save " + " ".join(saved)], control),
@@ -203,31 +206,18 @@ def pd_current(header, netlist, base, vdd):
 
 
 # ---------------------------------------------------------------- wake-up run
-def standin_clock(vdd, cycles):
-    """PWL of ``cycles`` fs cycles from t = 0, then held low."""
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        start = cycle * PERIOD_S
-        points += [(start + PERIOD_S / 4, 0.0), (start + PERIOD_S / 4 + STANDIN_EDGE_S, vdd),
-                   (start + 3 * PERIOD_S / 4, vdd), (start + 3 * PERIOD_S / 4 + STANDIN_EDGE_S, 0.0)]
-    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+def control_edges(vdd, pd_fall, window_cycles):
+    """PWL sources on the timer's outputs: PDI and PDB after PD, FS and FSB
+    at the end of the window."""
+    release = pd_fall + CONTROL_DELAY_S
+    window_end = pd_fall + window_cycles * PERIOD_S
 
+    def step(node, before, after, at):
+        return (f"V{node}_edge xdut.{node} 0 pwl(0 {before:g} {at:.6e} {before:g} "
+                f"{at + CONTROL_EDGE_S:.6e} {after:g})")
 
-def wake_body(subckt, vdd):
-    """The top with the wake timer's count taken from the bench's stand-in."""
-    fclk = [port.lower() for port in subckt_ports("wake_timer")].index("fclk")
-    body = []
-    timers = 0
-    for line in subckt:
-        tokens = line.split()
-        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() == "wake_timer":
-            tokens[1 + fclk] = "fclk_standin"
-            timers += 1
-            line = " ".join(tokens)
-        body.append(line)
-    if timers != 1:
-        raise WaveformError(f"expected one wake_timer in the top, found {timers}")
-    return body
+    return [step("pdi", vdd, 0, release), step("pdb", 0, vdd, release),
+            step("fs", vdd, 0, window_end), step("fsb", 0, vdd, window_end)]
 
 
 def settling_nodes(subckt):
@@ -280,12 +270,10 @@ def tone_amplitudes(time, signal, samples, stride):
 
 
 def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
-    window_cycles = wake_window_cycles()
-    body = wake_body(subckt, vdd) + rf_and_clock(vdd, False)
+    body = subckt + rf_and_clock(vdd, False)
     body.append(f"Vpd pd 0 pwl(0 {vdd} {PD_FALL_S:.6g} {vdd} {PD_FALL_S + PD_EDGE_S:.6g} 0)")
     body += top_instance(ports, instances, vdd, "pd")
-    body += [f"Vfclk fclk_s 0 {standin_clock(vdd, standin_cycles(window_cycles))}",
-             f"Rfclk fclk_s xdut.fclk_standin {STANDIN_OHM:g}"]
+    body += control_edges(vdd, PD_FALL_S, wake_window_cycles())
     # the baseband tone across each pair, in the 3fs pattern of the mixer
     for pair in range(4):
         phase = math.degrees(3 * pair * math.pi / 4 + TONE_PHASE)
@@ -299,15 +287,8 @@ def wake_deck(subckt, ports, instances, vdd, header, netlist, nodes):
                "linearize",
                "wrdata wake.dat " + " ".join(saved)]
     body += [f".options {WAKE_OPTIONS}", ".save " + " ".join(saved)]
-    return deck_text("wake-up from power-down, stand-in fs count", header, netlist, body, control), saved
-
-
-def standin_cycles(window_cycles):
-    return int(PD_FALL_S / PERIOD_S) + window_cycles + STANDIN_EXTRA
-
-
-def standin_stop(window_cycles):
-    return standin_cycles(window_cycles) * PERIOD_S
+    return deck_text("wake-up from power-down, timer outputs from the bench", header, netlist, body,
+                     control), saved
 
 
 def window_end(time, fs, vdd):
@@ -333,7 +314,7 @@ def on_power(vdd, header, netlist, base):
     The blocks take FS low from the bench, so the power is that after the
     window whatever state the wake timer's count starts in.
     """
-    subckt, ports, instances = split_top(window_closed=True)
+    subckt, ports, instances = split_top("closed")
     body = subckt + rf_and_clock(vdd, True) + top_instance(ports, instances, vdd, "0")
     body.append(f".ic v(ctap)={RF_DC_V:g}")
     body += working_guesses()
@@ -430,14 +411,12 @@ def working_guesses():
 
 
 def wake_time(header, netlist, base, vdd):
-    subckt, ports, instances = split_top()
+    subckt, ports, instances = split_top("driven")
     nodes = settling_nodes(subckt)
     text, saved = wake_deck(subckt, ports, instances, vdd, header, netlist, nodes)
     run_deck("wake", text, base / "wake")
     data = read_wrdata(base / "wake" / "wake.dat", [name.lower() for name in saved])
     window = window_end(data["time"], data["v(xdut.fs)"], vdd)
-    if window > standin_stop(wake_window_cycles()):
-        raise WaveformError("the window outlasted the stand-in count")
     print(f"wake_window_us = {(window - PD_FALL_S) * 1e6:.4g}")
     wake = print_settling(*settling(data, nodes, PD_FALL_S), 2 * TONE_V)
 
