@@ -1733,3 +1733,50 @@ The powered-up operating point failed at ff_n40C_1v98
     up a quarter of the top's, and its clock gate, open in reset, drew
     4 µW that the timer does not draw after a wake-up.
 
+
+6.6 CI's cost after power-down
+------------------------------
+
+The fresh-clone CI run at commit 4ceb6d2 took 281 CPU-minutes against a
+budget of 200. By the times of its run folders the frontend bench took
+129 CPU-minutes, the model bench 73, the wake bench 37, the power-down
+current bench 12 and the clock-gate fault, which reran it, 9. The top had
+grown from 488 to 1086 transistors: the wake timer's 292, the BBLNAs'
+new loop, fast-settle copies and clamps (76 each against 27), clkgen's
+gating (182 against 116) and the bias block's (35 against 14). A 40 ns
+piece of the frontend's corner deck took 31 and 37 s without the timer
+against 57 and 50 s with it, run one after the other on an idle machine.
+The changes:
+
+* The steady-state decks leave the timer out (section 6.5), and the wake
+  bench drives the timer's outputs.
+* The power-down current's clock run has a 10 ps step ceiling in place of
+  5 ps.
+* The fault is aimed at pd_current_hot, which it reruns at one corner.
+* The model bench's baseband decks run their operating points and AC runs
+  on KLU and switch to the sparse solver for .noise, and guess 20 nodes of
+  the bias block and the loops in place of 130 (``nodesets``). Over the
+  234 runs of the model bench in signoff/wakefront.toml and the 30 of
+  signoff/gm_match.toml, against the same runs of the CI run at commit
+  3543ea5, the trim code and every pass held, and the figures moved by at
+  most 0.017 dB (S11), 0.014 dB (gains), 0.016 dB (noise figure), 0.16 dB
+  (fs rejection) and 0.52 dB (image rejection, which lies at 38 to 80 dB),
+  which is where the operating points settle within their tolerance. The
+  two model benches took 42 and 6.1 CPU-minutes by their run folders
+  against 63 and 8.0 (``signoff sim`` of each model bench, every corner
+  and sample, on this change).
+
+Tried and left out:
+
+* A 25 or 30 ps step ceiling in the frontend's corner run took the time
+  points from 56,717 to 48,494 or 41,970, but the image rejection at tt
+  read 48.6 or 47.4 dB against 59.3 dB.
+* Looser tolerances in the same run (reltol 3e-3 or 5e-3, or abstol
+  1e-10 with vntol 10 µV) saved nothing: 866, 846 and 855 CPU-seconds
+  against 812 s for the deck as it is, four copies run side by side.
+* A tester run of 8 + 16 periods in place of 12 + 24 moved the
+  reflection by 0.002, ten times the tolerance the trim was cut to.
+* KLU in the tester's baseband deck alone failed the check that the
+  trimmed deck repeats the tester's draws at the test conditions, since
+  the two solvers round differently; both decks now use the same solver
+  for the same code.

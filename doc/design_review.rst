@@ -282,7 +282,7 @@ this release or is still to come, and open items stand in ``signoff/pending``.
        and from a transient with the clock running. The supply header of
        the clock path is left to the logic's supplies.
      - Exists: pd_current and pd_current_hot in signoff/wake.toml, and the
-       clock-gate fault, which must fail pd_current.
+       clock-gate fault, which must fail pd_current_hot.
    * - P3
      - high
      - A whole-front-end wake run costs about 68 CPU-minutes a corner.

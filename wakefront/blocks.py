@@ -299,12 +299,18 @@ def alter_terminations(resistances):
 
 
 # ---------------------------------------------------------------- baseband deck
-def nodesets():
+def nodesets(loops_only=False):
     """Working-state guesses, as in bblna_char and gm_char.
 
     The decks allow gmin stepping but no source stepping and no transient
     operating point, so the bias block and the four loops need these to
-    settle in their working state at every corner and sample.
+    settle in their working state at every corner and sample. With
+    ``loops_only`` only the bias block's nodes, each loop's vp and the
+    BBLNA outputs are guessed. ngspice clears a matrix row for every
+    nodeset in each iteration that holds them, which made 130 guesses cost
+    ten times the devices' own evaluation, and the baseband deck runs 19
+    operating points: the 20 guesses took 24 iterations at 0.084 s an
+    operating point where the 130 took 16 at 0.18 s.
     """
     base = "xbase"
     guesses = {
@@ -331,6 +337,11 @@ def nodesets():
             guesses[f"{amplifier}.{node}"] = "0.35"
     for cell in ("xgi0", "xgi1", "xgi3", "xgq2", "xgq1", "xgq3"):
         guesses[f"{base}.{cell}.tail"] = "1.2"
+    if loops_only:
+        outputs = {f"{base}.d{path}{end}" for path in range(4) for end in "pn"}
+        guesses = {node: value for node, value in guesses.items()
+                   if node.startswith(f"{base}.xbias.") or node.endswith(".vp") or node in outputs
+                   or node in {f"{base}.{net}" for net in ("pbias", "gbias", "nbias", "vcm")}}
     items = [f"v({node})={value}" for node, value in guesses.items()]
     return [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
 
@@ -346,11 +357,13 @@ def baseband_deck(header, netlist, vdd, codes, termination, noise_codes=(), offs
     lines += [f"Cload_{output} {output} 0 {OUTPUT_LOAD_F:g}" for output in ("ip", "in", "qp", "qn")]
     # Every analysis finds its own operating point, so the direct iteration from
     # the nodesets is tried first and gmin stepping is left for the points
-    # where it fails. ngspice's .noise needs the sparse solver; a deck without
-    # it runs on KLU, which printed the same figures in three quarters of the
-    # time on a tester deck.
-    options = "gminsteps=10 srcsteps=0" + ("" if noise_codes else " klu")
-    lines += nodesets() + [f".options {options}", ".control", "optran 1 1 0 0 1u 0"]
+    # where it fails. The operating points and AC runs use KLU, and .noise,
+    # which ngspice runs only on the sparse solver, switches to it: the same
+    # figures as the sparse solver throughout, in three quarters of the time
+    # on a tester deck. Every deck runs its codes on the same solver, so a
+    # code run twice repeats exactly.
+    lines += nodesets(loops_only=True) + [".options gminsteps=10 srcsteps=0 klu", ".control",
+                                          "optran 1 1 0 0 1u 0"]
 
     names = []
     frequency = f"{offset_hz:.9g}"
@@ -395,6 +408,7 @@ def baseband_deck(header, netlist, vdd, codes, termination, noise_codes=(), offs
             continue
 
         # output noise densities at the mixer's termination, then with every node shorted and open
+        lines.append("option sparse")
         outputs = [("ni", "v(ip, in)"), ("nq", "v(qp, qn)")]
         for kind in TERMINATIONS:
             if kind != "mixer":
@@ -409,7 +423,7 @@ def baseband_deck(header, netlist, vdd, codes, termination, noise_codes=(), offs
                 lines.append(f"echo \"{name} = $&{name}\"")
                 names.append(name)
             outputs = []
-        lines += alter_terminations(termination)
+        lines += alter_terminations(termination) + ["option klu"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
