@@ -1755,16 +1755,18 @@ The changes:
 * The fault is aimed at pd_current_hot, which it reruns at one corner.
 * The model bench's baseband decks run their operating points and AC runs
   on KLU and switch to the sparse solver for .noise, and guess 20 nodes of
-  the bias block and the loops in place of 130 (``nodesets``). Over the
-  234 runs of the model bench in signoff/wakefront.toml and the 30 of
-  signoff/gm_match.toml, against the same runs of the CI run at commit
-  3543ea5, the trim code and every pass held, and the figures moved by at
-  most 0.017 dB (S11), 0.014 dB (gains), 0.016 dB (noise figure), 0.16 dB
-  (fs rejection) and 0.52 dB (image rejection, which lies at 38 to 80 dB),
-  which is where the operating points settle within their tolerance. The
-  two model benches took 42 and 6.1 CPU-minutes by their run folders
-  against 63 and 8.0 (``signoff sim`` of each model bench, every corner
-  and sample, on this change).
+  the bias block and the loops in place of 130 (``nodesets``). The model
+  bench of signoff/wakefront.toml was run at every corner and sample on
+  this change and compared with the CI run at commit 3543ea5, in which
+  230 of its 234 runs gave figures (the other four failed the check
+  below). In those 230 the trim code and every pass held, and the
+  figures moved by at most 0.017 dB (S11), 0.014 dB (gains), 0.016 dB
+  (noise figure), 0.16 dB (fs rejection) and 0.52 dB (image rejection,
+  which lies at 38 to 80 dB), which is where the operating points settle
+  within their tolerance. The model bench of signoff/gm_match.toml, run
+  the same way, held fs_rejection_mismatch_ss at 41.24 dB against 41.25
+  dB. The two benches took 42 and 6.1 CPU-minutes by their run folders
+  against 63 and 8.0 in that CI run.
 
 Tried and left out:
 
