@@ -108,9 +108,8 @@ crossing column holds the project's own rows at sf_n40C_1v98.
 .. include:: characteristics.rst
 
 The figures come from the fresh-clone CI run of 2026-12-21 at commit
-4ceb6d2 (``bash .ci/run``, 57.1 minutes on eight cores and 281
-CPU-minutes, with the whole front-end wake record running beside it), in
-which all six configurations ended in SIGNOFF PASS. The table is generated
+15e732a (``bash .ci/run``, 25.1 minutes on eight cores and 149
+CPU-minutes), in which all six configurations ended in SIGNOFF PASS. The table is generated
 by ``tools/spec_table.py`` from that run's ``spec/values.csv`` files. The
 project's own rows of the power-down mode, the common-mode loop and the
 gm-cell matching follow from the same run, with the leakage corner
@@ -220,13 +219,13 @@ devices do, and each sample is trimmed at test on its own draws.
 
 In 30 samples at tt_027C_1v80 the fs rejection held, with the least at
 45.0 dB against the limit of 25 dB, and in 30 samples at ss_n40C_1v62 the
-least was 41.3 dB. Every BBLNA output stayed within 36 mV of VCM at every
+least was 41.2 dB. Every BBLNA output stayed within 36 mV of VCM at every
 code in 30 samples at each of tt_027C_1v80, ss_n40C_1v62 and
 ff_n40C_1v98, and the gm-cell weight's sigma was 0.58, 0.68 and 0.60 % at
 those corners (``gm_char`` with 30 samples on the cells of commit
-4ceb6d2). The phase gap held in 20 samples of the
-phases bench (least 43.8 ps) and in 20 samples at the crossing
-sf_n40C_1v98 (least 32.0 ps).
+4ceb6d2). In the CI run at commit 15e732a the phase gap held in 20
+samples of the phases bench (least 45.1 ps) and in 20 samples at the
+crossing sf_n40C_1v98 (least 33.8 ps).
 
 The estimated yield is the share of 200 samples at tt with the supply at
 1.62 V in which every binding row that the model estimates holds (S11 after
@@ -333,7 +332,7 @@ RFP, RFN and the centre tap            floating on the centre-tap capacitor
 Wake timer's count                     reset
 =====================================  ============================================
 
-The figures below come from the sign-off run at commit 4ceb6d2
+The figures below come from the CI run at commit 15e732a
 (configuration ``signoff/wake.toml``). The power-down current is the worst
 of operating points with the clock held low and held high, each converged
 without a transient fallback, and of eight fs periods with the clock
@@ -341,8 +340,7 @@ running. The wake-up time is read on a bench without the 4fs clock, with
 the mixer core held in its state at PD exit by its own drivers and the
 wake timer's outputs driven by the bench at its count of 512 fs cycles;
 the timer's own window is read on the timer (fs_window). It is the later
-of the last time
-any node of the bias block, the BBLNAs and the gm-cells is more than 20 mV
+of the last time any node of the bias block, the BBLNAs and the gm-cells is more than 20 mV
 from its final DC and the last time a 4.9 MHz tone across the baseband
 pairs is more than 1 dB from its final level at I and Q. The average power
 is P_on·(t_wake + t_look)/T_cycle + VDD·I_pd with T_cycle = 100 ms and
@@ -351,23 +349,27 @@ t_look = 3 periods of 32.768 kHz (91.6 µs).
 ==============  ==================  =============  ===========  =============
 Corner          Power-down, µA      Wake-up, µs    P_on, mW     Average, µW
 ==============  ==================  =============  ===========  =============
-tt_027C_1v80    0.014               1.82           7.41         6.94
-ss_n40C_1v62    0.0042              1.84           5.46         5.10
-ss_085C_1v62    0.035               1.84           6.18         5.82
-ff_n40C_1v98    0.0040              1.82           8.59         8.03
-ff_085C_1v98    2.72
+tt_027C_1v80    0.012               1.80           7.41         6.94
+ss_n40C_1v62    0.0030              1.81           5.45         5.09
+ss_085C_1v62    0.036               1.80           6.18         5.81
+ff_n40C_1v98    0.0040              1.80           8.58         8.02
+ff_085C_1v98    2.71
 ==============  ==================  =============  ===========  =============
 
 The limits of the project's own rows are 1 µA of power-down current at the
 four sign-off corners and 5 µA at ff_085C_1v98, and 5 µs of wake-up, and
-the aims are 0.2 µA at tt, 2 µs and 10 µW. At ff_085C_1v98 the current is
-1.84 µA in the clock generator, 0.84 µA in the four BBLNAs and 0.05 µA in
-the wake timer. P_on is the whole front end's power with the clock running
-after the window has closed, and I_pd the current at the start of the
-wake-up run. The window closes 1.632 to
-1.636 µs after PD falls at the four corners, and the first switch-gate
-pulse follows PD by 4.8 to 6.0 ns, in order and with the steady gap
-(benches ``wake_start`` and ``wake_window``).
+the aims are 0.2 µA at tt, 2 µs and 10 µW. At ff_085C_1v98 the current,
+worst with the clock running, is 1.83 µA in the clock generator, 0.84 µA
+in the four BBLNAs and 0.05 µA in the wake timer. The clock-running
+figure is the mean of a transient at a 10 ps step ceiling and carries an
+integration error of about 0.01 µA: it read −0.007 µA at ff_n40C_1v98,
+where the static points read 0.004 µA. P_on is the whole front end's
+power with the clock running after the window has closed, and I_pd the
+current at the start of the wake-up run, which leaves out the wake timer
+(0.07 µA at most, at ff_085C_1v98, in the power-down current bench). The
+window closes 1.633 to 1.637 µs after PD falls at the four corners, and
+the first switch-gate pulse follows PD by 4.8 to 6.0 ns, in order and
+with the steady gap (benches ``wake_start`` and ``wake_window``).
 
 The whole front end with the clock and a −55 dBm tone at 3fs + fs/64 was
 run from power-down at tt_027C_1v80 by ``make full_wake``, outside CI,

@@ -1782,3 +1782,13 @@ Tried and left out:
   trimmed deck repeats the tester's draws at the test conditions, since
   the two solvers round differently; both decks now use the same solver
   for the same code.
+
+The fresh-clone CI run at commit 15e732a, with nothing else running, took
+149 CPU-minutes (8,568 s user and 391 s system) and 25.1 minutes of wall
+time on eight cores, and all six configurations ended in SIGNOFF PASS.
+By its run folders the frontend bench took 64 CPU-minutes, the model
+bench 45, the model bench of signoff/gm_match.toml 7.3, the wake bench
+4.6, the power-down current bench 4.3 and the clock-gate fault 1.0. The
+same work takes a fifth more or less from one run to the next on this
+machine (section 2.4, "Cost of the trim at test"); a run a fifth dearer
+would take about 180 CPU-minutes.
