@@ -20,7 +20,7 @@ I and Q and null the response at fs. A 3-bit code trims the BBLNA feedback
 resistors, and so the match, from one tester reflection measurement. Pin PD
 powers the front end down, so that a power-management chip can duty-cycle
 it, and a fast-settle window of 512 fs cycles after PD falls brings every
-slow node back to its working value (section 12).
+slow node back to its working value on nominal devices (section 12).
 
 The block diagram is shown below.
 
@@ -51,7 +51,8 @@ The top-level pins are listed in the table below.
 Pin           Direction  Function
 ============  =========  ===============================================================
 RFP, RFN      input      RF from the balun secondary, at the baseband common mode in DC
-CLKP, CLKN    input      1.2533 GHz differential clock, rail to rail
+CLKP, CLKN    input      1.2533 GHz clock, rail to rail, 50 % duty,
+                         CLKN the complement of CLKP
 IP, IN        output     differential I baseband, for a next stage of about 0.5 pF
 QP, QN        output     differential Q baseband, for a next stage of about 0.5 pF
 TRIM2..TRIM0  input      static feedback-resistor code, set by the trim procedure
@@ -69,7 +70,8 @@ Condition                               Value
 ======================================  ========================================
 Supply                                  1.62 to 1.98 V
 Temperature                             −40 to 85 °C
-Clock                                   1.2533 GHz, 50 Ω source, 40 ps edges
+Clock                                   1.2533 GHz, 50 Ω source, 40 ps edges,
+                                        50 % duty, CLKN the complement of CLKP
 Wanted input                            3fs + offset, 940 MHz band
 Source                                  50 Ω antenna through a 1:2 balun, Q = 20
 RF pad and ESD capacitance              0.25 pF from each of RFP and RFN to VSS
@@ -78,6 +80,10 @@ Baseband common mode                    0.35 V, held by the BBLNA loops
 I and Q output common mode              0.16 to 0.32 V over corners and samples, 0 V in power-down
 I and Q load                            about 0.5 pF per output
 ======================================  ========================================
+
+The benches drive the clock so. The even switch pulses are formed from
+CLKP and the odd ones from CLKN, so a duty error of the clock widens the
+even pulses against the odd ones and lowers the fs rejection.
 
 The balun's centre tap must not have a DC path to ground or a supply,
 because the switches would carry it to every baseband node and pull the
@@ -313,8 +319,9 @@ be running when PD falls, because the wake-up is counted in its cycles.
 When PD falls the bias restarts, the eight phases return in order, and a
 fast-settle window of 512 fs cycles (1.634 µs) bypasses the slow bias
 resistors of the BBLNAs and gm-cells and boosts the common-mode loops and
-the bias outputs, so that every node sits at its working value when the
-window closes. Nothing holds the bias through power-down.
+the bias outputs, so that on nominal devices every node sits at its
+working value when the window closes. Nothing holds the bias through
+power-down.
 
 Each node rests in power-down as given in the table below, so that the
 step on leaving it is known.
@@ -332,19 +339,19 @@ RFP, RFN and the centre tap            floating on the centre-tap capacitor
 Wake timer's count                     reset
 =====================================  ============================================
 
-The figures below come from the CI run at commit 15e732a
-(configuration ``signoff/wake.toml``). The power-down current is the worst
-of operating points with the clock held low and held high, each converged
-without a transient fallback, and of eight fs periods with the clock
-running. The wake-up time is read on a bench without the 4fs clock, with
-the mixer core held in its state at PD exit by its own drivers and the
-wake timer's outputs driven by the bench at its count of 512 fs cycles;
-the timer's own window is read on the timer (fs_window). It is the later
-of the last time any node of the bias block, the BBLNAs and the gm-cells is more than 20 mV
-from its final DC and the last time a 4.9 MHz tone across the baseband
-pairs is more than 1 dB from its final level at I and Q. The average power
-is P_on·(t_wake + t_look)/T_cycle + VDD·I_pd with T_cycle = 100 ms and
-t_look = 3 periods of 32.768 kHz (91.6 µs).
+The figures below come from the CI run at commit 15e732a (configuration
+``signoff/wake.toml``). The power-down current is the worst of operating
+points with the clock held low and held high, each converged without a
+transient fallback, and of eight fs periods with the clock running. The
+wake-up time is read on nominal devices, on a bench without the 4fs clock,
+with the mixer core held in its state at PD exit by its own drivers and
+the wake timer's outputs driven by the bench at its count of 512 fs
+cycles; the timer's own window is read on the timer (fs_window). It is the
+later of the last time any node of the bias block, the BBLNAs and the
+gm-cells is more than 20 mV from its final DC and the last time a 4.9 MHz
+tone across the baseband pairs is more than 1 dB from its final level at I
+and Q. The average power is P_on·(t_wake + t_look)/T_cycle + VDD·I_pd with
+T_cycle = 100 ms and t_look = 3 periods of 32.768 kHz (91.6 µs).
 
 ==============  ==================  =============  ===========  =============
 Corner          Power-down, µA      Wake-up, µs    P_on, mW     Average, µW
@@ -371,17 +378,17 @@ window closes 1.633 to 1.637 µs after PD falls at the four corners, and
 the first switch-gate pulse follows PD by 4.8 to 6.0 ns, in order and
 with the steady gap (benches ``wake_start`` and ``wake_window``).
 
-The whole front end with the clock and a −55 dBm tone at 3fs + fs/64 was
-run from power-down at tt_027C_1v80 by ``make full_wake``, outside CI,
-at commit 21321bc, whose circuits are those of section 4. PD fell after
-eight fs periods of the clock, and the run lasted 3 µs beyond it. Every
-node of the bias block, the BBLNAs and the gm-cells was within 20 mV of its
-final DC 1.77 µs after PD fell, and the tone at I and Q within 1 dB of its
-final level at 1.79 and 1.81 µs, so the whole front end wakes in 1.81 µs
-with the DC restore of the RF side through the running switches and the
-1 nF centre tap included. The nodes drifted by at most 5.4 mV over the
-last microsecond, which bounds the final values the run read. The run took
-about 80 CPU-minutes.
+The whole front end on nominal devices, with the clock and a −55 dBm tone
+at 3fs + fs/64, was run from power-down at tt_027C_1v80 by
+``make full_wake``, outside CI, at commit 21321bc, whose circuits are
+those of section 4. PD fell after eight fs periods of the clock, and the
+run lasted 3 µs beyond it. Every node of the bias block, the BBLNAs and
+the gm-cells was within 20 mV of its final DC 1.77 µs after PD fell, and
+the tone at I and Q within 1 dB of its final level at 1.79 and 1.81 µs, so
+the whole front end wakes in 1.81 µs with the DC restore of the RF side
+through the running switches and the 1 nF centre tap included. The nodes
+drifted by at most 5.4 mV over the last microsecond, which bounds the
+final values the run read. The run took about 80 CPU-minutes.
 
 13. Not covered
 ===============
@@ -400,11 +407,15 @@ The following are not covered by the figures above.
 * The common-mode loop's crossover row is held on the nominal devices. In
   ten mismatch samples of the stability bench at ss_n40C_1v62 one sample
   crossed over at 287 kHz, below the project's 0.3 MHz.
-* The wake-up benches run without mismatch samples, and the entry into
-  power-down is not simulated. The wake-up time of the short bench is read
-  without the 4fs clock, so the DC restore of the RF side through the
-  running switches is in the whole front-end record of section 12 only, at
-  tt_027C_1v80 and not at the other corners.
+* With mismatch the front end is not settled in the wake-up time of
+  section 12. When the window closes, the feedback resistors and NBIAS
+  take over and each BBLNA's differential output steps to its offset; the
+  AC-coupled gm-cell gates settle from that step with their 4 µs time
+  constant, so I and Q still carry a DC offset at the end of the wake-up
+  time. The entry into power-down is not simulated. The wake-up time of
+  the short bench is read without the 4fs clock, so the DC restore of the
+  RF side through the running switches is in the whole front-end record of
+  section 12 only, at tt_027C_1v80 and not at the other corners.
 * The CK duty at ff_n40C_1v98 reads 49.44 %, 0.06 % outside the design
   budget of 50 ± 0.5 % (design notes, section 6.3). The phase gap rows hold.
 * The 3fs response at the fs tone's offset is interpolated, which read

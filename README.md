@@ -14,7 +14,7 @@ would need. Four baseband amplifiers set the input match through the mixer
 and amplify, and six weighted transconductors recombine the paths into I and
 Q and null the response at fs. Pin PD powers the front end down so that a
 power-management chip can duty-cycle it, and a fast-settle window of 512 fs
-cycles after PD falls brings it back in about 1.8 µs.
+cycles after PD falls brings it back in about 1.8 µs on nominal devices.
 
 ```
               +--------+  RFP  +-------------+ BB0..7 +--------+ D0..D3 +---------+  IP IN
@@ -160,14 +160,15 @@ printed as it is. Two design targets are not met, although their rows
 are: the power of 7.37 mW at tt is over the 7 mW ceiling, and the noise
 figure is over the 7 dB aim.
 
-In power-down the macro draws 0.012 µA at tt and 2.7 µA at ff_085C_1v98,
-and after PD falls every node is within 20 mV and the gain within 1 dB in
-1.80 to 1.81 µs at the four corners. The whole front end with the clock
-and an RF tone, run from power-down at tt by `make full_wake` at commit
-21321bc, woke in 1.81 µs with the RF side's DC restore included. At
-T_cycle = 100 ms with three
-periods of 32.768 kHz to look, the average power is 6.9 µW at tt
-(datasheet, section 12).
+In power-down the macro draws 0.012 µA at tt and 2.7 µA at ff_085C_1v98.
+On nominal devices, after PD falls every node is within 20 mV and the gain
+within 1 dB in 1.80 to 1.81 µs at the four corners, and the whole front
+end with the clock and an RF tone, run from power-down at tt by
+`make full_wake` at commit 21321bc, woke in 1.81 µs with the RF side's DC
+restore included. With mismatch the outputs are not settled in that time
+(datasheet, section 13). At T_cycle = 100 ms with three periods of
+32.768 kHz to look, the average power is 6.9 µW at tt (datasheet, section
+12).
 
 `signoff/pending` holds one item of the project's own: the IIP3 stretch
 row, which gates nothing and is listed so that every unmet figure stands
